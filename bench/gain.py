@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Differential gain of the modulator from a transient record written by bench/modulator.sp."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+VREF = 0.5
+SETTLE_CYCLES = 16
+COUNTED_CYCLES = 128
+INPUT_MV = 250.0
+INPUT_TOLERANCE_MV = 2.0
+COLUMNS = ("clks", "bs", "v1", "vin")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns of an ngspice wrdata file: time and value for each of COLUMNS."""
+    try:
+        rows = [line.split() for line in open(path) if line.strip()]
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    if len(rows) < 100:
+        raise RecordError(f"{path} holds {len(rows)} rows, too few for a gain window")
+    if any(len(row) != 2 * len(COLUMNS) for row in rows):
+        raise RecordError(f"{path}: every row needs {2 * len(COLUMNS)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise RecordError(f"{path} holds a field that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path} holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise")
+    return time, dict(zip(COLUMNS, table[:, 1::2].T))
+
+
+def rising_edges(time, signal):
+    """Interpolated times where signal rises through the middle of its swing."""
+    middle = (signal.max() + signal.min()) / 2
+    above = signal > middle
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (middle - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def estimate(time, record, edges, first, period):
+    """Input estimate over COUNTED_CYCLES phase-2 intervals, starting at edges[first].
+
+    v1 is read late in phase 1, when the first integrator holds its end-of-phase-2 value, and each bit
+    is read in the middle of the phase 2 that it drives."""
+    last = first + COUNTED_CYCLES
+    if first < 0 or last >= len(edges):
+        raise RecordError("the record is too short for the counted window")
+    level = (record["bs"].max() + record["bs"].min()) / 2
+    bits = np.where(np.interp(edges[first:last] + period / 4, time, record["bs"]) > level, 1.0, -1.0)
+    v1_start, v1_end = np.interp([edges[first] - period / 16, edges[last] - period / 16], time, record["v1"])
+    input_mean = np.interp(np.linspace(edges[first], edges[last], 257), time, record["vin"]).mean()
+    return VREF * bits.mean() + 7 * (v1_end - v1_start) / COUNTED_CYCLES, input_mean
+
+
+def windows(time, record):
+    """First counted edge of each input polarity, positive first, and the sample period."""
+    edges = rising_edges(time, record["clks"])
+    if len(edges) < 2 * (SETTLE_CYCLES + COUNTED_CYCLES) + 2:
+        raise RecordError(f"only {len(edges)} CLKS edges in the record")
+    period = float(np.median(np.diff(edges)))
+    sign = np.sign(np.interp(edges, time, record["vin"]))
+    starts = []
+    for polarity in (1, -1):
+        inside = np.nonzero(sign == polarity)[0]
+        if len(inside) == 0:
+            raise RecordError(f"no CLKS edge with a {'positive' if polarity > 0 else 'negative'} input")
+        if np.any(np.diff(inside) != 1):
+            raise RecordError("the input changes sign more than once")
+        starts.append(int(inside[0]) + SETTLE_CYCLES)
+    return edges, period, starts
+
+
+def gain(time, record, shift=0):
+    edges, period, starts = windows(time, record)
+    (x_pos, vin_pos), (x_neg, vin_neg) = (estimate(time, record, edges, start + shift, period) for start in starts)
+    return (x_pos - x_neg) / (vin_pos - vin_neg), x_pos, x_neg, vin_pos, vin_neg
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "modulator.dat")
+    try:
+        value, x_pos, x_neg, vin_pos, vin_neg = gain(*read_record(path))
+    except RecordError as error:
+        print(f"gain.py: {error}", file=sys.stderr)
+        return 1
+    print(f"vin_pos_mv = {vin_pos * 1e3:.4f}")
+    print(f"vin_neg_mv = {vin_neg * 1e3:.4f}")
+    # The two points must be the -6 dBFS levels, +/-0.25 V across INP and INN.
+    if max(abs(vin_pos * 1e3 - INPUT_MV), abs(vin_neg * 1e3 + INPUT_MV)) > INPUT_TOLERANCE_MV:
+        print(f"gain.py: INP - INN is {vin_pos * 1e3:.2f} mV and {vin_neg * 1e3:.2f} mV, not +/-{INPUT_MV:g} mV", file=sys.stderr)
+        return 1
+    print(f"x_pos_mv = {x_pos * 1e3:.4f}")
+    print(f"x_neg_mv = {x_neg * 1e3:.4f}")
+    print(f"gain = {value:.6f}")
+    return 0 if math.isfinite(value) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,59 @@
+* First integrator with its bias, clocks, next stage and bench sources; the trim code is a parameter.
+.param vdd=1.2
+.param code=0
+.param period=61.03515625u
+.param release=100u
+
+* trim code, two's complement
+.param unsigned={code < 0 ? code + 32 : code}
+.param bit0={unsigned - 2 * floor(unsigned / 2)}
+.param bit1={floor(unsigned / 2) - 2 * floor(unsigned / 4)}
+.param bit2={floor(unsigned / 4) - 2 * floor(unsigned / 8)}
+.param bit3={floor(unsigned / 8) - 2 * floor(unsigned / 16)}
+.param bit4={floor(unsigned / 16)}
+
+* supply
+Vdd vdd 0 {vdd}
+
+* references, 200 ohm and 100 nF each
+Vrefp refp_source 0 0.8
+Rrefp refp_source refp 200
+Crefp refp 0 100n
+Vrefn refn_source 0 0.3
+Rrefn refn_source refn 200
+Crefn refn 0 100n
+Vvcm vcm_source 0 0.55
+Rvcm vcm_source vcm 200
+Cvcm vcm 0 100n
+
+* input shorted to VCM through the bridge arms
+Rinp vcm inp 2.5k
+Rinn vcm inn 2.5k
+
+* clock, reset and trim pins
+Vclk clk_source 0 pulse(0 {vdd} {period / 8} 10n 10n {period / 4 - 10n} {period / 2})
+Rclk clk_source clk 1k
+Vrst rst_source 0 pwl(0 0 {release} 0 {release + 10n} {vdd})
+Rrst rst_source rst_n 1k
+Vtrim0 trim0_source 0 {vdd * bit0}
+Rtrim0 trim0_source trim0 1k
+Vtrim1 trim1_source 0 {vdd * bit1}
+Rtrim1 trim1_source trim1 1k
+Vtrim2 trim2_source 0 {vdd * bit2}
+Rtrim2 trim2_source trim2 1k
+Vtrim3 trim3_source 0 {vdd * bit3}
+Rtrim3 trim3_source trim3 1k
+Vtrim4 trim4_source 0 {vdd * bit4}
+Rtrim4 trim4_source trim4 1k
+
+* first integrator with its bias, clocks and next stage
+Xbias vdd 0 ib1 ib2 vcmi bias
+Xclock vdd 0 clk rst_n y p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb clks clockgen
+Xint1 vdd 0 inp inn v1p v1n refp refn vcm vcmi ib1 p1 p1b p1a p1ab p2 p2b p2a p2ab
++ dp dpb dn dnb rst rstb trim0 trim1 trim2 trim3 trim4 integrator1
+Xint2 vdd 0 v1p v1n v2p v2n refp refn vcm vcmi ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab
++ dp dpb dn dnb rst rstb integrator2
+
+* DAC alternating: y toggles at the start of each phase 1
+Xclks_inv clks_b clks vdd 0 sg13g2_inv_1
+Xtoggle y y_b clks_b y_b rst_n vdd 0 sg13g2_dfrbp_1

@@ -1,0 +1,107 @@
+* offset: first integrator offset before trim, and after trim over supply and temperature
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/integrator1.spice
+.include ../cells/integrator2.spice
+.include ../cells/clockgen.spice
+.include int1_fixture.spi
+
+.param stop_time={release + 13 * period}
+
+.options method=gear reltol=1e-3
+.save v(clks) v(v1p) v(v1n)
+.tran 2u {stop_time}
+
+.control
+let step = 0.75e-3
+let period = 1 / 16384
+let settle = 2
+let counted = 8
+let first = settle + 1
+let final = first + counted
+let worst = 0
+
+* untrimmed, 27 C and 1.2 V
+let point = 0
+let temps = vector(10)
+let supplies = vector(10)
+let codes = vector(10)
+let offsets = vector(10)
+let temps[0] = 27
+let supplies[0] = 1.2
+let codes[0] = 0
+let last = 0
+while point <= last
+  let value = supplies[point]
+  alterparam vdd = $&value
+  let value = codes[point]
+  alterparam code = $&value
+  reset
+  let value = temps[point]
+  option temp = $&value
+  run
+  meas tran edge_a when v(clks)=0.5 rise=$&first
+  meas tran edge_b when v(clks)=0.5 rise=$&final
+  let read_a = edge_a - period / 16
+  let read_b = edge_b - period / 16
+  meas tran v1_a find v(v1p,v1n) at=$&read_a
+  meas tran v1_b find v(v1p,v1n) at=$&read_b
+  let offsets[point] = 7 * (v1_b - v1_a) / counted
+  if point = 0
+    let untrimmed_mv = offsets[0] * 1e3
+    let chosen = floor(-offsets[0] / step + 0.5)
+    if chosen > 15
+      let chosen = 15
+    end
+    if chosen < -16
+      let chosen = -16
+    end
+    let codes[1] = chosen - 1
+    let codes[2] = chosen
+    let codes[3] = chosen + 1
+    let temps[1] = 27
+    let temps[2] = 27
+    let temps[3] = 27
+    let supplies[1] = 1.2
+    let supplies[2] = 1.2
+    let supplies[3] = 1.2
+    let last = 3
+  end
+  if point = 3
+    let best = 2
+    if abs(offsets[1]) < abs(offsets[best])
+      let best = 1
+    end
+    if abs(offsets[3]) < abs(offsets[best])
+      let best = 3
+    end
+    let code = codes[best]
+    let residual_mv = offsets[best] * 1e3
+    let worst = abs(offsets[best])
+    let index = 4
+    foreach temperature -40 27 105
+      foreach supply 1.08 1.32
+        let temps[index] = $temperature
+        let supplies[index] = $supply
+        let codes[index] = code
+        let index = index + 1
+      end
+    end
+    let last = 9
+  end
+  if point > 3
+    if abs(offsets[point]) > worst
+      let worst = abs(offsets[point])
+    end
+  end
+  let point = point + 1
+end
+let trimmed_mv = worst * 1e3
+print untrimmed_mv code residual_mv trimmed_mv
+rusage totcputime
+.endc
+.end

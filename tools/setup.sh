@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Installs what the benches and tests use, and stops with a clear error where something can't be installed.
+set -euo pipefail
+
+apt_packages=()
+command -v ngspice >/dev/null || apt_packages+=(ngspice)
+command -v make >/dev/null || apt_packages+=(make)
+command -v python3 >/dev/null || apt_packages+=(python3 python3-numpy)
+if ((${#apt_packages[@]})); then
+    apt-get update
+    DEBIAN_FRONTEND=noninteractive apt-get install -y "${apt_packages[@]}"
+fi
+python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
+
+if ! command -v signoff >/dev/null; then
+    echo "setup: the sign-off command 'signoff' is not on PATH; it comes with the machine and can't be installed here" >&2
+    exit 1
+fi
+if [ ! -f "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" ]; then
+    echo "setup: the IHP SG13G2 kit is not under PDK_ROOT (${PDK_ROOT:-unset})" >&2
+    exit 1
+fi
+ngspice --version | head -n 2 | tail -n 1
+python3 -c "import numpy; print('numpy', numpy.__version__)"
