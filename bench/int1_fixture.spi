@@ -15,16 +15,19 @@
 * supply
 Vdd vdd 0 {vdd}
 
-* references, 200 ohm and 100 nF each
+* references, 200 ohm and 100 nF each, the capacitor with 1 ohm of series resistance
 Vrefp refp_source 0 0.8
 Rrefp refp_source refp 200
-Crefp refp 0 100n
+Crefp refp refp_esr 100n
+Resr_refp refp_esr 0 1
 Vrefn refn_source 0 0.3
 Rrefn refn_source refn 200
-Crefn refn 0 100n
+Crefn refn refn_esr 100n
+Resr_refn refn_esr 0 1
 Vvcm vcm_source 0 0.55
 Rvcm vcm_source vcm 200
-Cvcm vcm 0 100n
+Cvcm vcm vcm_esr 100n
+Resr_vcm vcm_esr 0 1
 
 * input shorted to VCM through the bridge arms
 Rinp vcm inp 2.5k
@@ -54,6 +57,7 @@ Xint1 vdd 0 inp inn v1p v1n refp refn vcm vcmi ib1 p1 p1b p1a p1ab p2 p2b p2a p2
 Xint2 vdd 0 v1p v1n v2p v2n refp refn vcm vcmi ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab
 + dp dpb dn dnb rst rstb integrator2
 
-* DAC alternating: y toggles at the start of each phase 1
-Xclks_inv clks_b clks vdd 0 sg13g2_inv_1
-Xtoggle y y_b clks_b y_b rst_n vdd 0 sg13g2_dfrbp_1
+* DAC alternating: y changes in the middle of every phase 1, which holds the CLK falling edges
+* at 7/8 of a period plus whole periods once the two-flop synchroniser has released the divider
+Vy y_source 0 pulse(0 {vdd} {7 * period / 8} 10n 10n {period - 10n} {2 * period})
+Ry y_source y 1k

@@ -68,8 +68,8 @@ XMclr_opn outp 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
 XMclr_opp outp vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
 XMclr_onn outn 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
 XMclr_onp outn vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-XMcomp_p cmp_d outp cmp_s 0 sg13_lv_nmos w=2u l=0.5u
-XMcomp_n cmp_d outn cmp_s 0 sg13_lv_nmos w=2u l=0.5u
+XMcomp_p cmp_d outp cmp_s 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XMcomp_n cmp_d outn cmp_s 0 sg13_lv_nmos w=4u l=0.5u ng=2
 Vcmp_d cmp_d 0 {vdd}
 Vcmp_s cmp_s 0 0
 Cw_outp outp 0 30f

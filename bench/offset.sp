@@ -2,7 +2,6 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../cells/bias.spice
 .include ../cells/ota.spice
 .include ../cells/integrator1.spice
@@ -12,29 +11,38 @@
 
 .param stop_time={release + 13 * period}
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
 .tran 2u {stop_time}
 
 .control
+* Every vector that lives across runs is made before the first run, in the constant plot,
+* because a vector made after a run belongs to that run's plot and is gone after the next one.
 let step = 0.75e-3
 let period = 1 / 16384
-let settle = 2
 let counted = 8
-let first = settle + 1
+let first = 3
 let final = first + counted
-let worst = 0
-
-* untrimmed, 27 C and 1.2 V
-let point = 0
 let temps = vector(10)
 let supplies = vector(10)
 let codes = vector(10)
 let offsets = vector(10)
+let point = 0
+let last = 0
+let chosen = 0
+let best = 0
+let code = 0
+let index = 0
+let value = 0
+let worst = 0
+let untrimmed_mv = 0
+let residual_mv = 0
+let trimmed_mv = 0
 let temps[0] = 27
 let supplies[0] = 1.2
 let codes[0] = 0
-let last = 0
+
+* code 0 at 27 C and 1.2 V, the chosen code and its neighbours, then supply and temperature
 while point <= last
   let value = supplies[point]
   alterparam vdd = $&value
@@ -44,12 +52,14 @@ while point <= last
   let value = temps[point]
   option temp = $&value
   run
+  rusage tranpoints
   meas tran edge_a when v(clks)=0.5 rise=$&first
   meas tran edge_b when v(clks)=0.5 rise=$&final
   let read_a = edge_a - period / 16
   let read_b = edge_b - period / 16
-  meas tran v1_a find v(v1p,v1n) at=$&read_a
-  meas tran v1_b find v(v1p,v1n) at=$&read_b
+  let v1 = v(v1p) - v(v1n)
+  meas tran v1_a find v1 at=$&read_a
+  meas tran v1_b find v1 at=$&read_b
   let offsets[point] = 7 * (v1_b - v1_a) / counted
   if point = 0
     let untrimmed_mv = offsets[0] * 1e3
@@ -63,6 +73,12 @@ while point <= last
     let codes[1] = chosen - 1
     let codes[2] = chosen
     let codes[3] = chosen + 1
+    if codes[3] > 15
+      let codes[3] = 15
+    end
+    if codes[1] < -16
+      let codes[1] = -16
+    end
     let temps[1] = 27
     let temps[2] = 27
     let temps[3] = 27
@@ -102,6 +118,6 @@ while point <= last
 end
 let trimmed_mv = worst * 1e3
 print untrimmed_mv code residual_mv trimmed_mv
-rusage totcputime
+rusage time
 .endc
 .end

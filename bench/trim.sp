@@ -2,7 +2,6 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .include ../cells/bias.spice
 .include ../cells/ota.spice
 .include ../cells/integrator1.spice
@@ -12,7 +11,7 @@
 
 .param stop_time={release + 13 * period}
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
 .tran 2u {stop_time}
 
@@ -34,12 +33,14 @@ while point < 5
   alterparam code = $&value
   reset
   run
+  rusage tranpoints
   meas tran edge_a when v(clks)=0.5 rise=$&first
   meas tran edge_b when v(clks)=0.5 rise=$&final
   let read_a = edge_a - period / 16
   let read_b = edge_b - period / 16
-  meas tran v1_a find v(v1p,v1n) at=$&read_a
-  meas tran v1_b find v(v1p,v1n) at=$&read_b
+  let v1 = v(v1p) - v(v1n)
+  meas tran v1_a find v1 at=$&read_a
+  meas tran v1_b find v1 at=$&read_b
   let offsets[point] = 7 * (v1_b - v1_a) / counted
   let point = point + 1
 end
@@ -66,6 +67,6 @@ let offset_p1_mv = offsets[3] * 1e3
 let offset_p15_mv = offsets[4] * 1e3
 print offset_m16_mv offset_m1_mv offset_0_mv offset_p1_mv offset_p15_mv
 print step_mv span_step_mv step_error_pct monotonic
-rusage totcputime
+rusage time
 .endc
 .end

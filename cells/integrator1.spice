@@ -67,25 +67,42 @@ XMclr_opp OUTP RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u
 XMclr_onn OUTN RST VCM VSS sg13_lv_nmos w=1u l=0.13u
 XMclr_onp OUTN RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u
 
-* trim control, one gate set a bit
-Xtc0 VDD VSS T0 P1 P2 e0 e0b v0 v0b integrator1_trimbit
-Xtc1 VDD VSS T1 P1 P2 e1 e1b v1 v1b integrator1_trimbit
-Xtc2 VDD VSS T2 P1 P2 e2 e2b v2 v2b integrator1_trimbit
-Xtc3 VDD VSS T3 P1 P2 e3 e3b v3 v3b integrator1_trimbit
-Xtc4 VDD VSS T4 P1 P2 e4 e4b v4 v4b integrator1_trimbit
+* trim bottom-plate drivers, shared by every set unit
+* Node trefn takes REFN in phase 2 and trefp REFP, both VCM in phase 1. The code only steers
+* each unit to its driver or to VCM, so the bit switches never toggle with the phases.
+XMtn_rn trefn P2 REFN VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtn_rp trefn P2B REFN VDD sg13_lv_pmos w=1u l=0.13u
+XMtn_cn trefn P1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtn_cp trefn P1B VCM VDD sg13_lv_pmos w=1u l=0.13u
+XMtp_rn trefp P2 REFP VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtp_rp trefp P2B REFP VDD sg13_lv_pmos w=1u l=0.13u
+XMtp_cn trefp P1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u
+XMtp_cp trefp P1B VCM VDD sg13_lv_pmos w=1u l=0.13u
+
+* code inverters
+XMti0_n tb0 T0 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMti0_p tb0 T0 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMti1_n tb1 T1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMti1_p tb1 T1 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMti2_n tb2 T2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMti2_p tb2 T2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMti3_n tb3 T3 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMti3_p tb3 T3 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
+XMti4_n tb4 T4 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMti4_p tb4 T4 VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
 * Set units of weight 1 to 8 take REFN on the plus side and REFP on the minus side in phase 2, so
 * code +1 adds +0.75 mV at the input. The 16-unit is wired the other way round (weight -16).
-Xtsp0 VDD VSS btp0 REFN VCM e0 e0b v0 v0b integrator1_trimswitch
-Xtsp1 VDD VSS btp1 REFN VCM e1 e1b v1 v1b integrator1_trimswitch
-Xtsp2 VDD VSS btp2 REFN VCM e2 e2b v2 v2b integrator1_trimswitch
-Xtsp3 VDD VSS btp3 REFN VCM e3 e3b v3 v3b integrator1_trimswitch
-Xtsp4 VDD VSS btp4 REFP VCM e4 e4b v4 v4b integrator1_trimswitch
-Xtsn0 VDD VSS btn0 REFP VCM e0 e0b v0 v0b integrator1_trimswitch
-Xtsn1 VDD VSS btn1 REFP VCM e1 e1b v1 v1b integrator1_trimswitch
-Xtsn2 VDD VSS btn2 REFP VCM e2 e2b v2 v2b integrator1_trimswitch
-Xtsn3 VDD VSS btn3 REFP VCM e3 e3b v3 v3b integrator1_trimswitch
-Xtsn4 VDD VSS btn4 REFN VCM e4 e4b v4 v4b integrator1_trimswitch
+Xtsp0 VDD VSS btp0 trefn VCM T0 tb0 integrator1_trimswitch
+Xtsp1 VDD VSS btp1 trefn VCM T1 tb1 integrator1_trimswitch
+Xtsp2 VDD VSS btp2 trefn VCM T2 tb2 integrator1_trimswitch
+Xtsp3 VDD VSS btp3 trefn VCM T3 tb3 integrator1_trimswitch
+Xtsp4 VDD VSS btp4 trefp VCM T4 tb4 integrator1_trimswitch
+Xtsn0 VDD VSS btn0 trefp VCM T0 tb0 integrator1_trimswitch
+Xtsn1 VDD VSS btn1 trefp VCM T1 tb1 integrator1_trimswitch
+Xtsn2 VDD VSS btn2 trefp VCM T2 tb2 integrator1_trimswitch
+Xtsn3 VDD VSS btn3 trefp VCM T3 tb3 integrator1_trimswitch
+Xtsn4 VDD VSS btn4 trefn VCM T4 tb4 integrator1_trimswitch
 
 * trim units, 1.15 um squares on the Cdac1 top plate
 XCtp0_0 tpp btp0 cap_cmim w=1.15u l=1.15u
@@ -162,30 +179,14 @@ Cw_bdp bdp VSS 15f
 Cw_bdn bdn VSS 15f
 Cw_outp OUTP VSS 20f
 Cw_outn OUTN VSS 20f
+Cw_trefn trefn VSS 10f
+Cw_trefp trefp VSS 10f
 .ends integrator1
 
-* one trim bit: reference in phase 2 when set, VCM otherwise
-.subckt integrator1_trimbit VDD VSS T P1 P2 REF REFB CM CMB
-XMnand_a REFB P2 mid VSS sg13_lv_nmos w=0.3u l=0.5u
-XMnand_b mid T VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMnand_c REFB P2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMnand_d REFB T VDD VDD sg13_lv_pmos w=0.3u l=0.5u
-XMinv1_n REF REFB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMinv1_p REF REFB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMinv2_n TB T VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMinv2_p TB T VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMnor_a CMB P1 VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMnor_b CMB TB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMnor_c CMB P1 pmid VDD sg13_lv_pmos w=0.6u l=0.5u
-XMnor_d pmid TB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-XMinv3_n CM CMB VSS VSS sg13_lv_nmos w=0.3u l=0.5u
-XMinv3_p CM CMB VDD VDD sg13_lv_pmos w=0.6u l=0.5u
-.ends integrator1_trimbit
-
-* one trim bottom plate: a transmission gate to its reference and one to VCM
-.subckt integrator1_trimswitch VDD VSS B REF VCM EN ENB CM CMB
-XMrn B EN REF VSS sg13_lv_nmos w=0.3u l=0.13u
-XMrp B ENB REF VDD sg13_lv_pmos w=0.6u l=0.13u
-XMcn B CM VCM VSS sg13_lv_nmos w=0.3u l=0.13u
-XMcp B CMB VCM VDD sg13_lv_pmos w=0.6u l=0.13u
+* one trim bottom plate: to its driver when set, to VCM when idle
+.subckt integrator1_trimswitch VDD VSS B DRIVE VCM T TB
+XMdn B T DRIVE VSS sg13_lv_nmos w=0.3u l=0.13u
+XMdp B TB DRIVE VDD sg13_lv_pmos w=0.6u l=0.13u
+XMcn B TB VCM VSS sg13_lv_nmos w=0.3u l=0.13u
+XMcp B T VCM VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends integrator1_trimswitch

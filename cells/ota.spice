@@ -67,4 +67,8 @@ XSc2n VCM P2 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XSc2p VCM P2B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u
 XSd2 VCMI P2 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XSrst cm RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* reset: output stage held at its quiescent point
+XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u
+XSga2 ga2 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u
 .ends ota

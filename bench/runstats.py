@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""CPU time and time points of a bench, from the ngspice log that signoff leaves in $SIGNOFF_DIR."""
+
+import os
+import re
+import sys
+
+
+def stats(text):
+    """(CPU seconds, time points). ngspice's analysis time adds up over a run; time points are given a transient."""
+    seconds = [float(value) for value in re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", text)]
+    points = [int(value) for value in re.findall(r"(?m)^Transient timepoints = (\d+)", text)]
+    if not seconds or not points:
+        raise ValueError("the log has no 'rusage time tranpoints' report")
+    return max(seconds), sum(points)
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        seconds, points = stats(open(path, errors="replace").read())
+    except (OSError, ValueError) as error:
+        print(f"runstats.py: {path}: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {seconds:.1f}")
+    print(f"time_points = {points}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

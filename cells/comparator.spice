@@ -1,0 +1,72 @@
+* comparator: StrongARM latch, NAND SR latch, output buffers
+
+.subckt comparator_inv a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one gate and 30 fF
+XMP y a vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ drives 40 fF, l=0.3u leaks 7x less
+.ends
+
+.subckt comparator_buf a y vdd vss
+XMN1 mid a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, equal load on both outputs
+XMP1 mid a vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ small, equal load on both outputs
+XMN2 y mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives one NAND input
+XMP2 y mid vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ drives one NAND input
+.ends
+
+.subckt comparator_nand2 a b y vdd vss
+XMN1 y a mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the NAND3 inputs
+XMN2 mid b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the NAND3 inputs
+XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ same as the NAND3 inputs
+XMP2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ same as the NAND3 inputs
+.ends
+
+.subckt comparator_nand3 a b c y vdd vss
+XMN1 y a mid1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the NAND2 inputs
+XMN2 mid1 b mid2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the NAND2 inputs
+XMN3 mid2 c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ reset input
+XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ same as the NAND2 inputs
+XMP2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ same as the NAND2 inputs
+XMP3 y c vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ reset input
+.ends
+
+.subckt comparator VDD VSS INP INN CLK RST Q QB
+
+* strobe, held low in reset
+* Reset keeps the StrongARM precharged, so the operating point never sits on its metastable point.
+Xrst_in RST rst_n VDD VSS comparator_inv
+Xstrobe_n CLK rst_n strobe_n VDD VSS comparator_nand2
+Xstrobe strobe_n strobe VDD VSS comparator_inv
+
+* StrongARM, precharged high while the strobe is low
+XMtail tail strobe VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ decision in ns, short n leaks least
+XMinp drain_p INP tail VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ offset a few mV, small kickback
+XMinn drain_n INN tail VSS sg13_lv_nmos w=4u l=0.5u ng=2 $ offset a few mV, small kickback
+XMlatch_np out_p out_n drain_p VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ regeneration
+XMlatch_nn out_n out_p drain_n VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ regeneration
+XMlatch_pp out_p out_n VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 $ regeneration, low leakage
+XMlatch_pn out_n out_p VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 $ regeneration, low leakage
+XMpre_op out_p strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ precharge has 30 us, low leakage
+XMpre_on out_n strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ precharge has 30 us, low leakage
+XMpre_dp drain_p strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ clears the input pair drains
+XMpre_dn drain_n strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ clears the input pair drains
+
+* SR latch, set by out_p low, reset by out_n low or RST
+* Buffers keep the latch off the StrongARM outputs. Its gates load them
+* differently in each state, which gave 1 to 2 mV of hysteresis.
+Xbuf_p out_p set_n VDD VSS comparator_buf
+Xbuf_n out_n reset_n VDD VSS comparator_buf
+Xset set_n latch_qb latch_q VDD VSS comparator_nand2
+Xreset reset_n latch_q rst_n latch_qb VDD VSS comparator_nand3
+
+* output buffers
+Xdrive_q latch_qb Q VDD VSS comparator_inv
+Xdrive_qb latch_q QB VDD VSS comparator_inv
+
+* wire estimates
+Cw_out_p out_p VSS 3f
+Cw_out_n out_n VSS 3f
+Cw_drain_p drain_p VSS 2f
+Cw_drain_n drain_n VSS 2f
+Cw_tail tail VSS 2f
+Cw_strobe strobe VSS 2f
+Cw_clk CLK VSS 20f
+.ends
