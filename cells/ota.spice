@@ -2,73 +2,83 @@
 .subckt ota VDD VSS INP INN OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST
 
 * reference mirror
-XMref IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMtail tail IREF VDD VDD sg13_lv_pmos w=6u l=2u ng=3
-XMcmt cmtail IREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XMip1 gb1 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMip2 gb2 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1
-XMstn vbnab IREF VDD VDD sg13_lv_pmos w=1u l=2u ng=1
+XMref IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ reference unit
+XMtail tail IREF VDD VDD sg13_lv_pmos w=6u l=2u ng=3 $ 3 units, 150 nA a side
+XMcmt cmtail IREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ 2 units, CMFB range
+XMip1 gb1 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
+XMip2 gb2 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
+XMstn vbnab IREF VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ half unit, NMOS stack
 
 * input pair
-XM1a ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2
-XM1b ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2
-XM2a ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2
-XM2b ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2
+XM1a ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
+XM1b ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
+XM2a ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
+XM2b ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
 
 * common-mode feedback pair
-XMa VSS cm cmtail VDD sg13_lv_pmos w=4u l=2u ng=1
-XMb1 ga1 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1
-XMb2 ga2 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1
+XMa VSS cm cmtail VDD sg13_lv_pmos w=4u l=2u ng=1 $ takes half at balance
+XMb1 ga1 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
+XMb2 ga2 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
 
 * class-AB bias stacks
-XMnabr vbnab vbnab xn VSS sg13_lv_nmos w=1u l=2u ng=1
-XMnoutr xn xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-XMsink vbpab xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-XMpabr vbpab vbpab yp VDD sg13_lv_pmos w=2u l=2u ng=1
-XMpoutr yp yp VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1
+XMnabr vbnab vbnab xn VSS sg13_lv_nmos w=1u l=2u ng=1 $ replica of XMnab
+XMnoutr xn xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1 $ quarter of XMno
+XMsink vbpab xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1 $ 1 unit, PMOS stack
+XMpabr vbpab vbpab yp VDD sg13_lv_pmos w=2u l=2u ng=1 $ replica of XMpab
+XMpoutr yp yp VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 $ quarter of XMpo
 
 * first-stage sinks
-XMn1 ga1 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6
-XMn2 ga2 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6
+XMn1 ga1 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6 $ 6 units, 300 nA
+XMn2 ga2 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6 $ 6 units, 300 nA
 
 * floating class-AB control
-XMnab1 gb1 vbnab ga1 VSS sg13_lv_nmos w=1u l=2u ng=1
-XMpab1 ga1 vbpab gb1 VDD sg13_lv_pmos w=2u l=2u ng=1
-XMnab2 gb2 vbnab ga2 VSS sg13_lv_nmos w=1u l=2u ng=1
-XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1
+XMnab1 gb1 vbnab ga1 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
+XMpab1 ga1 vbpab gb1 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
+XMnab2 gb2 vbnab ga2 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
+XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
 
 * output stage
-XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4
-XMno1 OUTP ga1 VSS VSS sg13_lv_nmos w=4u l=10u ng=4
-XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4
-XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=10u ng=4
+XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
+XMno1 OUTP ga1 VSS VSS sg13_lv_nmos w=4u l=10u ng=4 $ 4 units, long for gate headroom
+XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
+XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=10u ng=4 $ 4 units, long for gate headroom
 
 * Miller compensation
-XRz1 OUTP z1 VSS rppd w=0.5u l=400u
-XCc1 z1 ga1 cap_cmim w=36u l=36u
-XRz2 OUTN z2 VSS rppd w=0.5u l=400u
-XCc2 z2 ga2 cap_cmim w=36u l=36u
+XRz1 OUTP z1 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
+XCc1 z1 ga1 cap_cmim w=36u l=36u $ 2 pF, 100 degrees
+XRz2 OUTN z2 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
+XCc2 z2 ga2 cap_cmim w=36u l=36u $ 2 pF, 100 degrees
 
 * switched-capacitor CMFB
-XCs1 OUTP cm cap_cmim w=8u l=8u
-XCs2 OUTN cm cap_cmim w=8u l=8u
-XCr1 ra1 rb1 cap_cmim w=5.6u l=5.6u
-XCr2 ra2 rb2 cap_cmim w=5.6u l=5.6u
-XSa1n OUTP P1 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSa1p OUTP P1B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u
-XSb1 cm P1 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSc1n VCM P2 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSc1p VCM P2B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u
-XSd1 VCMI P2 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSa2n OUTN P1 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSa2p OUTN P1B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u
-XSb2 cm P1 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSc2n VCM P2 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSc2p VCM P2B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u
-XSd2 VCMI P2 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XSrst cm RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u
+* The refresh capacitors join the outputs in phase 2, so the comparator strobe at the start of
+* phase 1 sees no charge-sharing step on the second integrator's outputs.
+XCs1 OUTP cm cap_cmim w=8u l=8u $ 100 fF sense
+XCs2 OUTN cm cap_cmim w=8u l=8u $ 100 fF sense
+XCr1 ra1 rb1 cap_cmim w=5.6u l=5.6u $ 50 fF refresh
+XCr2 ra2 rb2 cap_cmim w=5.6u l=5.6u $ 50 fF refresh
+XSa1n OUTP P2 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSa1p OUTP P2B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+XSb1 cm P2 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSc1n VCM P1 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSc1p VCM P1B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+XSd1 VCMI P1 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSa2n OUTN P2 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSa2p OUTN P2B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+XSb2 cm P2 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSc2n VCM P1 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSc2p VCM P1B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
+XSd2 VCMI P1 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSrst cm RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ CMFB node to V_CMI
 
 * reset: output stage held at its quiescent point
-XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u
-XSga2 ga2 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u
+XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
+XSga2 ga2 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
+
+* wire loads
+Cw_tail tail VSS 5f
+Cw_ga1 ga1 VSS 3f
+Cw_ga2 ga2 VSS 3f
+Cw_gb1 gb1 VSS 3f
+Cw_gb2 gb2 VSS 3f
+Cw_cm cm VSS 3f
 .ends ota

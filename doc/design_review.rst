@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. The table keeps each finding with its failing case, severity, the
+The plan was reviewed before any circuit was designed, from the specification and the plan
+alone. The table keeps each finding with its failing case, severity, the
 fix that the design carries, and the test or run that covers it now. A second review of the plan
 added R10 and R11. Figures name the run that made them; every figure here comes from a schematic
 simulation.
@@ -17,4 +17,75 @@ simulation.
      - Fix
      - Test or run
      - Status
-REVIEW_ROWS
+   * - R1
+     - Trim units on the summing node inject no net charge, so every code gives the same offset.
+     - high
+     - Trim top plates sit on the switched top-plate node of Cdac1 (V_CMI in phase 1, summing node in phase 2), shared with Cs1.
+     - bench trim at typical: codes -16, -1, 0, +1, +15.
+     - Held: offsets -11.944, -0.716, +0.032, +0.781 and +11.262 mV, monotonic, 0.749 mV a step (0.19 % from 0.75 mV), schematic, signoff run.
+   * - R2
+     - Two's complement code on an array whose bits all add.
+     - high
+     - The 16-unit takes the other reference, weight -16.
+     - The same trim sweep.
+     - Held: the span from -16 to +15 is 23.21 mV, 31 steps of 0.749 mV, schematic, signoff run.
+   * - R3
+     - CI CPU time several times over budget.
+     - high
+     - Offset bench measures code 0, rounds the code, confirms it with its neighbours, then sweeps supply and temperature, 2 cycles to settle and 8 counted a point.
+     - Each long bench prints cpu_s and time_points; README records the modulator's rate.
+     - Open: the modulator deck runs at 2.6 s of CPU a period (13 minutes a corner against 6) and stops early at every corner, so its slow_cold time is not measured yet. See README.
+   * - R4
+     - A sign-only binary search leaves a full step.
+     - medium
+     - The offset bench keeps the smallest of the rounded code and its neighbours; the controller will compare c and c + 1.
+     - Offset bench residual at 27 C; controller bench (not built).
+     - Offset bench: built. Controller: not built, listed in signoff/pending.
+   * - R5
+     - The OTA noise gain was left out of the noise budget.
+     - medium
+     - Input pair of 80 um2 a device; the model will apply the noise gain.
+     - Model bench (not built).
+     - Belongs to the model, not built yet.
+   * - R6
+     - The minimum MIM unit breaks MIM.f.
+     - medium
+     - Unit 1.15 um square (1.32 um2, 2.17 fF).
+     - KLayout DRC of the drawn first integrator (not drawn yet).
+     - Belongs to the layout, not built yet. The schematic uses the 1.15 um unit.
+   * - R7
+     - A reset across Ci moves the OTA input common mode to the output's.
+     - medium
+     - Reset ties the summing nodes to V_CMI and the outputs to VCM, holds phase 1, and clamps each OTA first-stage output to its replica so that the output stage does not fight the clear switches.
+     - bench reset at slow_cold: OTA1 input common mode within 10 mV of V_CMI over 24 periods after a 2 ms reset.
+     - Open: the reset transient stops with a time step too small before the window ends (the same cause as the modulator).
+   * - R8
+     - The port table gave the input pins twice the -6 dBFS level.
+     - medium
+     - VCM +/- 0.125 V on each pin.
+     - bench/gain.py refuses a record whose INP - INN is not +/-250 mV within 2 mV; tests/test_gain.py covers it.
+     - Held in the unit tests; the modulator bench has not reached the check yet.
+   * - R9
+     - The gain estimate needs the exact bit window.
+     - medium
+     - v1 is read in phase 1, when the first integrator holds its end-of-phase-2 value, and the bits are read in the middle of the phase-2 intervals between the two readings.
+     - tests/test_gain.py: known answers, a record whose bits lag by one period, a case where a window one bit out of place moves the gain by 2 %, and missing, cut and garbled records.
+     - Held: 8 tests pass in make unit.
+   * - R10
+     - Trim polarity opposite to its natural reading: code +1 acted as -0.75 mV, so a controller written for +0.75 mV runs away.
+     - high
+     - The units of weight 1 to 8 take REFN on the plus side and REFP on the minus side, so code +1 adds +0.75 mV; the controller's bench model must take the signed step from the trim bench.
+     - bench trim: step_mv is +0.749 mV in the signoff run, and trim_step would read 200 % for a reversed sign.
+     - Held at typical; the controller rule is in its signoff/pending entry.
+   * - R11
+     - The start-up bench passes a bias that never starts, because its final value comes from its own record.
+     - high
+     - The final value comes from a separate operating point of the running bias, and t90 is printed only when the current at the end of the record lies within 5 % of it.
+     - bench startup, rows bias_startup and bias_settled at every corner.
+     - Held: the record ends within 0.0002 % of the operating point at every corner. A scratch copy without the start-up device printed t90_us = failed at slow_cold.
+
+R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
+were made while designing and are recorded here for the next review: reset holds phase 1 instead
+of holding both phases low (with both low, every capacitor plate floated and the operating point
+failed), and the OTA's refresh capacitors join the outputs in phase 2, so the comparator's strobe
+at the start of phase 1 sees no charge-sharing step.
