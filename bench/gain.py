@@ -22,7 +22,8 @@ class RecordError(Exception):
 def read_record(path):
     """Columns of an ngspice wrdata file: time and value for each of COLUMNS."""
     try:
-        rows = [line.split() for line in open(path) if line.strip()]
+        with open(path) as stream:
+            rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
     if len(rows) < 100:

@@ -18,7 +18,8 @@ def stats(text):
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        seconds, points = stats(open(path, errors="replace").read())
+        with open(path, errors="replace") as stream:
+            seconds, points = stats(stream.read())
     except (OSError, ValueError) as error:
         print(f"runstats.py: {path}: {error}", file=sys.stderr)
         return 1

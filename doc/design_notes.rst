@@ -143,22 +143,21 @@ The whole-modulator transient stops with a time step too small, reported on REFP
 70 ns after a CLK rising edge. In the signoff run it stopped at 0.43 ms at typical and 0.36 ms at
 slow_cold, of the 18 ms record, and earlier versions stopped at other times. At fast_hot the same
 deck ran through, and bench/gain.py reads a gain of 0.99971 from that record, so the loop itself
-works. The offset bench's mismatch runs stop the same way in most samples, or lose CLKS edges. A record of the first 0.45 ms at
-typical also shows the comparator's SR latch changing state about 60 ns before a strobe with both
-StrongARM outputs still precharged, and one strobe where the StrongARM stayed at its metastable
-point with 45 mV at its inputs. The Y change moved the DAC in phase 2, and the loop then drove
-the second integrator into its rails. Each of these comes between two time points, with no input
-to the latch changing, so we take them for the simulator's Newton iteration settling a bistable
-stage in its other state rather than for circuit behaviour.
+works. Most of the offset bench's mismatch runs stop the same way, or lose CLKS edges.
 
-What was tried, each on the same failing record: without the comparator (Y from a pulse source),
-without the power probe, with 1 nF and 10 nF in place of 100 nF on the references, with ideal
-capacitors in place of cap_cmim, with ideal resistors in the clock generator's delay lines,
+A record of the first 0.45 ms at typical also shows the comparator's SR latch changing state
+about 60 ns before a strobe, within one time step, while the StrongARM outputs that drive it stay
+precharged, and one strobe where the StrongARM stayed at its metastable point with 45 mV at its
+inputs. The Y change moved the DAC in phase 2, and the loop then drove the second integrator into
+its rails. We take these for the simulator's Newton iteration settling a bistable stage in its
+other state, not for circuit behaviour, but this is not proven yet.
+
+What was tried, each on a record that had stopped: without the comparator (Y from a pulse
+source), without the power probe, with 1 nF and 10 nF in place of 100 nF on the references, with
+ideal capacitors in place of cap_cmim, with ideal resistors in the clock generator's delay lines,
 itl4=100, gmin=1e-10, maxord=1, method=trap, pivrel=1e-2, a 0.5 us and a 0.2 us maximum step, and
 trtol at its default. Every run still stopped, most at another time. abstol=1e-11 with
 vntol=1e-5 and 2 fF to 3 fF on the StrongARM's internal nodes carried one record through 6 ms,
-which is why the long benches use those settings. The first integrator with its clocks and the
-second integrator as its load (the offset and trim benches) runs through every record so far.
-The gain and power rows therefore stay open, and the next step is a comparator and flip-flops
-whose state the solver can't lose: strobe timing that leaves the integrator outputs settled, and
-latches that stay anchored across a time step.
+which is why the long benches use those settings. The gain, power, offset and reset rows
+therefore stay open. The next step is a comparator and flip-flops whose state the solver can't
+lose, with strobe timing that leaves the integrator outputs settled.

@@ -21,6 +21,12 @@ class GainTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+    def rewrite(self, change):
+        with open(self.path) as stream:
+            lines = stream.readlines()
+        with open(self.path, "w") as stream:
+            stream.writelines(change(lines))
+
     def run_script(self, path):
         return subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "gain.py"), path],
                               capture_output=True, text=True)
@@ -68,17 +74,14 @@ class GainTest(unittest.TestCase):
 
     def test_cut_record_fails(self):
         gain_record.write(self.path)
-        lines = open(self.path).readlines()
-        open(self.path, "w").writelines(lines[: len(lines) // 2])
+        self.rewrite(lambda lines: lines[: len(lines) // 2])
         done = self.run_script(self.path)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain =", done.stdout)
 
     def test_garbled_record_fails(self):
         gain_record.write(self.path)
-        lines = open(self.path).readlines()
-        lines[500] = lines[500].replace("e", "x", 1)
-        open(self.path, "w").writelines(lines)
+        self.rewrite(lambda lines: lines[:500] + [lines[500].replace("e", "x", 1)] + lines[501:])
         done = self.run_script(self.path)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain =", done.stdout)

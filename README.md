@@ -82,7 +82,11 @@ release, so the row stays open.
 CPU time (review finding R3): the modulator bench's deck took 2.6 s of CPU a sample period at
 typical over its first 2.5 ms in a hand run of the same deck, so its 294 periods would need about
 13 minutes a corner against the 6 minutes planned. The measured time and time points of each run
-are printed by the benches as cpu_s and time_points. The whole sign-off run took 31 minutes of wall time on 8 cores. The offset bench took 22 s to 43 s of CPU a mismatch sample where it ran through.
+are printed by the benches as cpu_s and time_points. At slow_cold the modulator record stopped at 0.36 ms, so its CPU time there is not measured yet.
+The offset bench's ngspice reported 14 s to 45 s of analysis time a slow_cold mismatch sample,
+while its processes showed up to about 5.5 minutes of CPU each in ps during the run, so most of
+its time goes outside the transient analyses (the ten operating points) and the 2 minute budget
+a sample is not met. The whole sign-off run took 31 minutes of wall time on 8 cores.
 
 ## Running it
 
