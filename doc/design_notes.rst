@@ -142,7 +142,7 @@ Modulator transient stops (open)
 The whole-modulator transient stops with a time step too small, reported on REFP or VCM, 10 ns to
 70 ns after a CLK rising edge. In the signoff run it stopped at 0.43 ms at typical and 0.36 ms at
 slow_cold, of the 18 ms record, and earlier versions stopped at other times. At fast_hot the same
-deck ran through, and bench/gain.py reads a gain of 0.99971 from that record, so the loop itself
+deck runs through, and signoff reads a gain of 0.99971 from that record, so the loop itself
 works. Most of the offset bench's mismatch runs stop the same way, or lose CLKS edges.
 
 A record of the first 0.45 ms at typical also shows the comparator's SR latch changing state

@@ -53,7 +53,7 @@ listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | not measured | not measured | 0.9997 (see below) | modulator | open: the whole-modulator transient stops (doc/design_notes.rst, "Modulator transient stops") |
+| gain_typical, gain | 0.98 to 1.02 | not measured | not measured | 0.99971 | modulator | open: the whole-modulator transient stops (doc/design_notes.rst, "Modulator transient stops") |
 | power | at most 5 uW, typical | not measured | | | modulator | open, same cause |
 | phase_margin_int1 | at least 55 deg | 97.6 | 99.7 | 98.7 | loop_int1 | met |
 | phase_margin_int2 | at least 55 deg | 102.8 | 99.4 | 105.5 | loop_int2 | met |
@@ -70,23 +70,23 @@ listed in `signoff/pending` with their reasons.
 
 The loop benches hold the OTA in its phase-2 network with the bias block's real currents, and
 close the DC loop through inductors that are open above 100 Hz. The OTA's open-loop gain is about
-68 dB in the first integrator's network and 65 dB in the second's at 100 Hz (the loop gain
+69 dB in the first integrator's network and 66 dB in the second's at 100 Hz (the loop gain
 printed by the benches, divided by the feedback factor).
 
-At fast_hot the modulator record ran through all 18 ms (1274 s of CPU, 70,976 time points), and
-`python3 bench/gain.py` run by hand on that record reads a gain of 0.99971 (+249.93 mV and
--249.93 mV estimated for +/-250 mV at the pins); the bench's own power figure there is 5.94 uW at
-1.32 V and 105 C. signoff took no value from that run, and the cause was not found before this
-release, so the row stays open.
+At fast_hot the modulator record runs through all 18 ms: in the CI run of `bash .ci/run` on a
+fresh clone, signoff read a gain of 0.99971 from it (+249.93 mV and -249.93 mV estimated for
++/-250 mV at the pins), after 1792 s of CPU and 70,976 time points. The bench's power figure
+there is 5.94 uW at 1.32 V and 105 C, where the specification sets no limit. The gain rows stay
+open until typical and slow_cold run through as well.
 
 CPU time (review finding R3): the modulator bench's deck took 2.6 s of CPU a sample period at
 typical over its first 2.5 ms in a hand run of the same deck, so its 294 periods would need about
-13 minutes a corner against the 6 minutes planned. The measured time and time points of each run
-are printed by the benches as cpu_s and time_points. At slow_cold the modulator record stopped at 0.36 ms, so its CPU time there is not measured yet.
-The offset bench's ngspice reported 14 s to 45 s of analysis time a slow_cold mismatch sample,
-while its processes showed up to about 5.5 minutes of CPU each in ps during the run, so most of
-its time goes outside the transient analyses (the ten operating points) and the 2 minute budget
-a sample is not met. The whole sign-off run took 31 minutes of wall time on 8 cores.
+13 minutes a corner against the 6 minutes planned. At slow_cold the modulator record stopped at
+0.36 ms, so its CPU time there is not measured yet. The offset bench's ngspice reported 14 s to
+45 s of analysis time a slow_cold mismatch sample, while its processes showed up to about
+5.5 minutes of CPU each in ps during the run, so ngspice's analysis time does not cover most of
+it, and the 2 minute budget a sample is not met. The long benches print their time and time
+points as cpu_s and time_points. The whole sign-off run took 31 minutes of wall time on 8 cores.
 
 ## Running it
 
@@ -108,7 +108,7 @@ make setup test    # install what is missing, then the unit tests and the whole 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
-| bench/ | ngspice testbenches, one a specification row, and the gain calculation (bench/gain.py) |
+| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py) and the run statistics (bench/runstats.py) |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the list of open items |
 | tests/ | unit tests of the project's own measurement code; tests/cases/ holds their input writers |
 | doc/ | design review, design notes |
