@@ -19,6 +19,10 @@ class RunStatsTest(unittest.TestCase):
     def test_sums_points_and_takes_the_running_time(self):
         self.assertEqual(runstats.stats(LOG), (20.25, 2000))
 
+    def test_takes_the_largest_time_in_either_order(self):
+        reversed_log = "Total analysis time (seconds) = 20.25\nTransient timepoints = 800\nTotal analysis time (seconds) = 12.5\n"
+        self.assertEqual(runstats.stats(reversed_log), (20.25, 800))
+
     def test_missing_report_fails(self):
         with self.assertRaises(ValueError):
             runstats.stats("Transient timepoints = 5\n")
