@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the first transistor cut, with its cause and the fix
-that is now in the netlists. Figures come from schematic simulations.
+that is now in the netlists. Every figure comes from a schematic simulation: a hand run of the
+block's bench or of a cut-down deck while designing, unless the entry names the signoff run.
 
 OTA output railed at typical
 ----------------------------
