@@ -1,7 +1,6 @@
 * First integrator with its bias, clocks, next stage and bench sources; the trim code is a parameter.
-.param vdd=1.2
+.include sources.spi
 .param code=0
-.param period=61.03515625u
 .param release=100u
 
 * trim code, two's complement
@@ -12,32 +11,11 @@
 .param bit3={floor(unsigned / 8) - 2 * floor(unsigned / 16)}
 .param bit4={floor(unsigned / 16)}
 
-* supply
-Vdd vdd 0 {vdd}
-
-* references, 200 ohm and 100 nF each, the capacitor with 1 ohm of series resistance
-Vrefp refp_source 0 0.8
-Rrefp refp_source refp 200
-Crefp refp refp_esr 100n
-Resr_refp refp_esr 0 1
-Vrefn refn_source 0 0.3
-Rrefn refn_source refn 200
-Crefn refn refn_esr 100n
-Resr_refn refn_esr 0 1
-Vvcm vcm_source 0 0.55
-Rvcm vcm_source vcm 200
-Cvcm vcm vcm_esr 100n
-Resr_vcm vcm_esr 0 1
-
 * input shorted to VCM through the bridge arms
 Rinp vcm inp 2.5k
 Rinn vcm inn 2.5k
 
-* clock, reset and trim pins
-Vclk clk_source 0 pulse(0 {vdd} {period / 8} 10n 10n {period / 4 - 10n} {period / 2})
-Rclk clk_source clk 1k
-Vrst rst_source 0 pwl(0 0 {release} 0 {release + 10n} {vdd})
-Rrst rst_source rst_n 1k
+* trim pins
 Vtrim0 trim0_source 0 {vdd * bit0}
 Rtrim0 trim0_source trim0 1k
 Vtrim1 trim1_source 0 {vdd * bit1}
