@@ -23,25 +23,31 @@ XMP2 y b mid vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ two in series
 .ends
 
 .subckt clockgen_tgate a y on off vdd vss
-XMN a on y vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
-XMP a off y vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum
+XMN a on y vss sg13_lv_nmos w=0.15u l=1u ng=1 $ weak, slow latch loop
+XMP a off y vdd sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, slow latch loop
 .ends
 
 * static flip-flop, rising edge, asynchronous clear, q = d
-* The master node is written through 4 um devices into 24 fF, so it cannot
-* follow a d that changes in the same time step as the clock. Without this
-* the simulator lets the divider and the synchroniser race at 2 us steps.
+* The master node is written through 4 um devices, so it cannot follow a d that changes in the
+* same time step as the clock. Both latch loops are slowed by 1 um transmission gates and MIM
+* loads, because a loop faster than the simulator's steps near a clock edge lets Newton's
+* iterate run away or settle the latch in its other state.
 .subckt clockgen_dff d ck ckb clr clrb q qb vdd vss
 XMmaster_n d ckb master vss sg13_lv_nmos w=0.15u l=4u ng=1 $ slow master write
 XMmaster_p d ck master vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ slow master write
 XMhold_n master_back ck master vss sg13_lv_nmos w=0.15u l=4u ng=1 $ slow master hold
 XMhold_p master_back ckb master vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ slow master hold
-XCmaster master vss cap_cmim w=4u l=4u $ 24 fF master store
+XCmaster master vss cap_cmim w=5.6u l=5.6u $ 50 fF master store
 Xmaster master clrb master_n vdd vss clockgen_nand2
+XCmaster_n master_n vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow master loop
 Xmaster_inv master_n master_back vdd vss clockgen_inv
+XCmaster_back master_back vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow master loop
 Xslave_in master_n slave ck ckb vdd vss clockgen_tgate
+XCslave slave vss cap_cmim w=8.1u l=8.1u $ 100 fF slave store
 Xslave slave clr q vdd vss clockgen_nor2
+XCq q vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow slave loop
 Xslave_inv q qb vdd vss clockgen_inv
+XCqb qb vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow slave loop
 Xslave_hold qb slave ckb ck vdd vss clockgen_tgate
 .ends
 
