@@ -12,7 +12,7 @@ SETTLE_CYCLES = 16
 COUNTED_CYCLES = 128
 INPUT_MV = 250.0
 INPUT_TOLERANCE_MV = 2.0
-COLUMNS = ("clks", "bs", "v1", "vin")
+COLUMNS = ("clks", "bs", "v1", "vin", "v2p", "v2n", "vdd")
 
 
 class RecordError(Exception):

@@ -32,7 +32,7 @@ class GainTest(unittest.TestCase):
                               capture_output=True, text=True)
 
     def test_known_gain(self):
-        v1, bits = gain_record.write(self.path)
+        gain_record.write(self.path)
         value, x_pos, x_neg, vin_pos, vin_neg = gain.gain(*gain.read_record(self.path))
         self.assertLess(abs(value - 1), 1e-6)
         self.assertLess(abs(x_pos - 0.25), 1e-6)
@@ -41,7 +41,7 @@ class GainTest(unittest.TestCase):
     def test_window_is_sensitive_to_one_bit(self):
         # At 0.19 V the bit just before and just after each window differ, so a window that is one bit
         # out of place moves the estimate by 2 VREF / 128, 2 % of the gain.
-        v1, bits = gain_record.write(self.path, level=0.19)
+        v1, v2, bits = gain_record.write(self.path, level=0.19)
         edges, period, starts = gain.windows(*gain.read_record(self.path))
         for start in starts:
             self.assertNotEqual(bits[start], bits[start + gain.COUNTED_CYCLES])
