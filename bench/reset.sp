@@ -30,5 +30,8 @@ Bcm_error cm_error 0 v=(v(xdut.xint1.sp) + v(xdut.xint1.sn)) / 2 - v(xdut.vcmi)
 .control
 run
 rusage time tranpoints
+* Stop here. With .meas lines in the deck, ngspice's batch mode runs the whole transient a
+* second time after the control block.
+quit
 .endc
 .end
