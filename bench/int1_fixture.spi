@@ -15,16 +15,16 @@
 Rinp vcm inp 2.5k
 Rinn vcm inn 2.5k
 
-* trim pins
-Vtrim0 trim0_source 0 {vdd * bit0}
+* trim pins, each tied to the supply or to ground through 1 kohm
+Etrim0 trim0_source 0 vdd 0 {bit0}
 Rtrim0 trim0_source trim0 1k
-Vtrim1 trim1_source 0 {vdd * bit1}
+Etrim1 trim1_source 0 vdd 0 {bit1}
 Rtrim1 trim1_source trim1 1k
-Vtrim2 trim2_source 0 {vdd * bit2}
+Etrim2 trim2_source 0 vdd 0 {bit2}
 Rtrim2 trim2_source trim2 1k
-Vtrim3 trim3_source 0 {vdd * bit3}
+Etrim3 trim3_source 0 vdd 0 {bit3}
 Rtrim3 trim3_source trim3 1k
-Vtrim4 trim4_source 0 {vdd * bit4}
+Etrim4 trim4_source 0 vdd 0 {bit4}
 Rtrim4 trim4_source trim4 1k
 
 * first integrator with its bias, clocks and next stage

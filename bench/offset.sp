@@ -38,17 +38,35 @@ let worst = 0
 let untrimmed_mv = 0
 let residual_mv = 0
 let trimmed_mv = 0
+* bench source timing, as the fixture sets it
+let release = 100e-6
+let release_end = release + 10e-9
+let clk_delay = period / 8
+let clk_width = period / 4 - 10e-9
+let clk_period = period / 2
+let y_delay = 7 * period / 8
+let y_width = period - 10e-9
+let y_period = 2 * period
+let unsigned = 0
+let level = 0
 let temps[0] = 27
 let supplies[0] = 1.2
 let codes[0] = 0
 
 * code 0 at 27 C and 1.2 V, the chosen code and its neighbours, then supply and temperature
 while point <= last
+
+  * supply, bench logic levels, code and temperature, set without reloading the netlist
   let value = supplies[point]
-  alterparam vdd = $&value
-  let value = codes[point]
-  alterparam code = $&value
-  reset
+  alter Vdd dc = $&value
+  alter @Vclk[pulse] = [ 0 $&value $&clk_delay 10n 10n $&clk_width $&clk_period ]
+  alter @Vy[pulse] = [ 0 $&value $&y_delay 10n 10n $&y_width $&y_period ]
+  alter @Vrst[pwl] = [ 0 0 $&release 0 $&release_end $&value ]
+  let unsigned = codes[point] + 32 * (codes[point] lt 0)
+  foreach bit 0 1 2 3 4
+    let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
+    alter Etrim$bit gain = $&level
+  end
   let value = temps[point]
   option temp = $&value
   run

@@ -6,13 +6,22 @@ import re
 import sys
 
 
+def total(counts):
+    """Sum of a counter that ngspice keeps across runs and starts again after a reset."""
+    result, previous = 0, 0
+    for count in counts:
+        result += count - previous if count >= previous else count
+        previous = count
+    return result
+
+
 def stats(text):
-    """(CPU seconds, time points). ngspice's analysis time adds up over a run; time points are given a transient."""
+    """(CPU seconds, time points), each added up over the runs of one deck."""
     seconds = [float(value) for value in re.findall(r"(?m)^Total analysis time \(seconds\) = (\S+)", text)]
     points = [int(value) for value in re.findall(r"(?m)^Transient timepoints = (\d+)", text)]
     if not seconds or not points:
         raise ValueError("the log has no 'rusage time tranpoints' report")
-    return max(seconds), sum(points)
+    return total(seconds), total(points)
 
 
 def main(argv):

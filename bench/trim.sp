@@ -27,11 +27,15 @@ let codes[2] = 0
 let codes[3] = 1
 let codes[4] = 15
 let offsets = vector(5)
+let unsigned = 0
+let level = 0
 let point = 0
 while point < 5
-  let value = codes[point]
-  alterparam code = $&value
-  reset
+  let unsigned = codes[point] + 32 * (codes[point] lt 0)
+  foreach bit 0 1 2 3 4
+    let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
+    alter Etrim$bit gain = $&level
+  end
   run
   rusage tranpoints
   meas tran edge_a when v(clks)=0.5 rise=$&first
