@@ -1,10 +1,12 @@
 CONFIG := signoff/rufsigmadelta.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 
 .PHONY: all setup sim test unit signoff clean
 
 all:
-	$(SIGNOFF) validate $(CONFIG)
+	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }
+	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
 
 setup:
 	bash tools/setup.sh
@@ -16,7 +18,7 @@ unit:
 	python3 -m unittest discover -s tests -v
 
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff
 
