@@ -37,9 +37,12 @@ def read_record(path):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not finite")
     time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise")
-    return time, dict(zip(COLUMNS, table[:, 1::2].T))
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+
+    # ngspice writes some source breakpoints twice; keep the later row
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], dict(zip(COLUMNS, table[keep, 1::2].T))
 
 
 def rising_edges(time, signal):

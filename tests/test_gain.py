@@ -79,6 +79,18 @@ class GainTest(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain =", done.stdout)
 
+    def test_repeated_time_point(self):
+        gain_record.write(self.path)
+        self.rewrite(lambda lines: lines[:500] + [lines[500]] + lines[500:])
+        self.assertLess(abs(gain.gain(*gain.read_record(self.path))[0] - 1), 1e-6)
+
+    def test_time_running_backwards_fails(self):
+        gain_record.write(self.path)
+        self.rewrite(lambda lines: lines[:500] + [lines[501], lines[500]] + lines[502:])
+        done = self.run_script(self.path)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain =", done.stdout)
+
     def test_garbled_record_fails(self):
         gain_record.write(self.path)
         self.rewrite(lambda lines: lines[:500] + [lines[500].replace("e", "x", 1)] + lines[501:])
