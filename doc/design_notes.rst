@@ -138,27 +138,85 @@ step too small on REFP at the end of a phase 2, once the step had been cut so fa
 capacitor's admittance swamped the node. Each bench capacitor now has 1 ohm in series, as a board
 capacitor and its trace would, and the same run goes through.
 
-Modulator transient stops (open)
---------------------------------
-The whole-modulator transient stops with a time step too small, reported on REFP or VCM, 10 ns to
-70 ns after a CLK rising edge. In the signoff run it stopped at 0.43 ms at typical and 0.36 ms at
-slow_cold, of the 18 ms record, and earlier versions stopped at other times. At fast_hot the same
-deck runs through, and signoff reads a gain of 0.99971 from that record, so the loop itself
-works. Most of the offset bench's mismatch runs stop the same way, or lose CLKS edges.
+Modulator transient stops
+-------------------------
+The whole-modulator transient stopped with a time step too small, reported on REFP or VCM, 10 ns
+to 70 ns after a CLK rising edge (0.43 ms at typical and 0.36 ms at slow_cold in the first
+signoff run). The node named is a NaN in the solution. Within one Newton iteration of a 5 ns to
+30 ns step across a comparator decision, the iterate of a regenerative node ran to 1e7 V or
+more, where the kit's PSP models return NaN, and ngspice retries each smaller step from that
+diverged iterate, so no step recovers. The same weakness also let the solver settle a latch in its
+other state with no NaN: in one record that ran through, BS fell with the end of the strobe, the
+DAC fed back the wrong level, and the second integrator sat at its rails while the gain still
+read 0.994.
 
-A record of the first 0.45 ms at typical also shows the comparator's SR latch changing state
-about 60 ns before a strobe, within one time step, while the StrongARM outputs that drive it stay
-precharged, and one strobe where the StrongARM stayed at its metastable point with 45 mV at its
-inputs. The Y change moved the DAC in phase 2, and the loop then drove the second integrator into
-its rails. We take these for the simulator's Newton iteration settling a bistable stage in its
-other state, not for circuit behaviour, but this is not proven yet.
+Two changes together fixed it, and neither alone did:
 
-What was tried, each on a record that had stopped: without the comparator (Y from a pulse
-source), without the power probe, with 1 nF and 10 nF in place of 100 nF on the references, with
-ideal capacitors in place of cap_cmim, with ideal resistors in the clock generator's delay lines,
-itl4=100, gmin=1e-10, maxord=1, method=trap, pivrel=1e-2, a 0.5 us and a 0.2 us maximum step, and
-trtol at its default. Every run still stopped, most at another time. abstol=1e-11 with
-vntol=1e-5 and 2 fF to 3 fF on the StrongARM's internal nodes carried one record through 6 ms,
-which is why the long benches use those settings. The gain, power, offset and reset rows
-therefore stay open. The next step is a comparator and flip-flops whose state the solver can't
-lose, with strobe timing that leaves the integrator outputs settled.
+- Every regenerative loop is slowed well below the simulator's steps. The StrongARM has an 8 um
+  long tail, 1 um long gates, 200 fF on its outputs and 100 fF on the input pair's drains. The SR
+  latch gates are 1 um long with 100 fF on each latch node. Each flip-flop has 1 um long
+  transmission gates, 100 fF on its slave node and 50 fF on its other latch nodes. The
+  comparator still decides 70 ns to 83 ns after the strobe at the three corners, against the
+  30 us of phase 1.
+- The long benches keep the step short where the loops switch. ngspice has no maximum step for a
+  window, but it never steps across a source breakpoint, so bench/sources.spi has a source on a
+  node of its own with a vertex every 4 ns for 200 ns after each CLK rising edge. The phases
+  switch 62 ns to 69 ns after the edge at typical, and BS 105 ns to 111 ns after it at typical,
+  90 ns to 122 ns at fast_hot and 130 ns to 168 ns at slow_cold. A first guard from 20 ns to
+  144 ns let the slow_cold modulator stop at 13.3 ms and the reset bench at 3.03 ms, each within
+  about 50 ns of a stretch that it left open.
+
+With both, the modulator runs all its periods, and its record matches the ideal loop (v1 within
++/-0.143 V at the end of phase 2, a bit density within one bit of ideal, every DAC step with the
+sign of its bit, and every CLKS period at 61.035 us). A run of the slow_cold deck without the
+guard, through a diagnostic ngspice that restarts each retry from the last accepted solution,
+listed 13 runaway iterates in 18 ms, at tried steps of 8 ns to 39 ns and 26 ns to 136 ns after a
+CLK edge: in the comparator, a clock generator driver, switches of both integrators, an OTA's
+class-AB stack, the bias and the CLKS load. That build is for diagnosis only, and every figure
+here comes from the stock ngspice.
+
+The guard triples the time points, so the modulator bench costs 15 to 20 CPU minutes a corner
+against the 6 planned. Coarser vertices would cut that, but a step of 7.8 ns was among those that
+ran away, and the guard keeps its steps under 2 ns.
+
+First OTA at ff and -40 C
+-------------------------
+The offset bench sweeps each process corner to -40 C and 105 C. At ff and -40 C the first OTA's
+outputs sit at VDD with its first-stage outputs near 0.24 V, so its output NMOS are off, and the
+offset reads 1.35 mV with no mismatch (0.03 mV at ss and -40 C). The CMFB pair delivers about
+half its current at typical and has too little range against the mirror errors there. Under
+mismatch the same point stops the transient: a diagnostic run of a stopped sample listed a
+runaway in the second OTA's reset clamp at a tried step of 1.8 ns, inside the step guard. This is
+open: the CMFB range and the first-stage current balance need another pass.
+
+Input common mode after reset
+-----------------------------
+At slow_cold the OTA1 input common mode leaves V_CMI by 177 mV at the first phase 2 after RST_N
+is released and is still 22 mV away at the end of that period. It then decays by about 7/9 a
+period, as each phase 1 parks the Cs1 and Cdac1 top plates at V_CMI again. We take the cause to
+be the output clamp. Reset holds the outputs at VCM, which is not exactly the output common mode
+that the switched-capacitor CMFB settles to, so the output common mode steps at release and Ci1
+carries the step to the summing nodes. No run has tested this yet, and the row reset_common_mode
+stays open.
+
+Transient run twice
+-------------------
+The modulator and reset decks held .meas lines and ran the transient from their control blocks. In
+batch mode ngspice then runs the whole transient a second time after the control block, so the
+modulator bench took 2066 s of CPU at typical for 918 s of work, and the second pass failed its
+parameter measures. Both decks now end their control block with quit.
+
+Run statistics across runs
+--------------------------
+The offset and trim benches now set the supply, code and temperature with alter and option temp
+between runs, so the netlist and the kit's models are loaded once. ngspice's time point and
+analysis time counters then run on from one run to the next, and the old script added them up
+as if each run started again. bench/runstats.py now adds each counter's increments and starts
+again only where the counter falls, as it does after a reset.
+
+First integrator swing at the start of phase 2
+----------------------------------------------
+For about 65 ns after phase 2 begins, v1 jumps to 0.31 V differential while the charge of Cs1 and
+Cdac1 reaches Ci1, and then settles to the loop state. The loop check reads v1 as the loop state,
+at the end of each phase 2, where the record at typical stays within +/-0.143 V like the ideal
+loop. The second integrator's headroom is checked at every point of the windows.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, from the specification and the plan
 alone. The table keeps each finding with its failing case, severity, the
 fix that the design carries, and the test or run that covers it now. A second review of the plan
-added R10 and R11. Figures name the run that made them; every figure here comes from a schematic
+added R10 and R11, and the review of the first cut added R12 to R16. Figures name the run that made them; every figure here comes from a schematic
 simulation.
 
 .. list-table::
@@ -83,6 +83,36 @@ simulation.
      - The final value comes from a separate operating point of the running bias, and t90 is printed only when the current at the end of the record lies within 5 % of it.
      - bench startup, rows bias_startup and bias_settled at every corner.
      - Held: the record ends within 0.0002 % of the operating point at every corner. A scratch copy without the start-up device printed t90_us = failed at slow_cold.
+   * - R12
+     - Long transients stop with a NaN from a regenerative node: a Newton iterate ran to 1e7 V or more within a 5 ns to 30 ns step across a comparator decision, and the kit's PSP models return NaN there.
+     - high
+     - The StrongARM, the SR latch and every flip-flop are slowed by long devices and MIM loads on their state nodes; the comparator still decides within 90 ns at every corner. The long benches keep the step under 2 ns for 200 ns after each CLK rising edge with a breakpoint source.
+     - bench modulator at every corner, bench reset at slow_cold, bench offset over its mismatch samples, all on the stock ngspice.
+     - See the README table for the runs. The design notes record the mechanism and the runaway places that a diagnostic build listed without the step guard.
+   * - R13
+     - The loop can misbehave while the gain reads right: BS fell with the end of the strobe, the DAC applied the wrong level and the second integrator sat at its rails, while the gain read 0.994.
+     - high
+     - bench/loopcheck.py reads the modulator record: v1 at the end of each phase 2, the second integrator's outputs against both rails, the bit density of each window, the DAC level that each first-integrator step shows against the bit on BS, and every CLKS period.
+     - Rows loop_v1_swing, loop_v2_headroom, loop_density, loop_dac and loop_clks_period at every corner; tests/test_loopcheck.py (ideal loop, a rail, a lost CLKS edge, a swapped bit, an inverted BS, missing and garbled records).
+     - See the README table.
+   * - R14
+     - Power netted out current pushed into a bench source.
+     - medium
+     - The supply's power plus, for REFP, REFN and VCM, the magnitude of each pin's average current times its voltage. The bench prints I(VDD) and each pin's current.
+     - bench modulator, row power.
+     - See the README table.
+   * - R15
+     - The loop benches rebuild the phase-2 network by hand, so an extracted first integrator would never enter the phase-margin rows.
+     - medium
+     - The loop benches are to instantiate integrator1 and integrator2 with their phases held by bench sources.
+     - phase_margin_int1 and phase_margin_int2.
+     - Open: the loop benches still rebuild the network. This goes with the drawn first integrator.
+   * - R16
+     - Each alterparam and reset reloaded the netlist and the kit's models, about 16 s of CPU a point.
+     - medium
+     - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
+     - cpu_s and time_points of every long bench, recorded in the README.
+     - See the README for the CPU figures.
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead
