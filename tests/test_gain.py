@@ -22,10 +22,7 @@ class GainTest(unittest.TestCase):
         self.folder.cleanup()
 
     def rewrite(self, change):
-        with open(self.path) as stream:
-            lines = stream.readlines()
-        with open(self.path, "w") as stream:
-            stream.writelines(change(lines))
+        gain_record.rewrite(self.path, change)
 
     def run_script(self, path):
         return subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "gain.py"), path],

@@ -48,10 +48,7 @@ class LoopCheckTest(unittest.TestCase):
         return loopcheck.figures(*gain.read_record(self.path))
 
     def rewrite(self, change):
-        with open(self.path) as stream:
-            lines = stream.readlines()
-        with open(self.path, "w") as stream:
-            stream.writelines(change(lines))
+        gain_record.rewrite(self.path, change)
 
     def run_script(self, path):
         return subprocess.run([sys.executable, os.path.join(HERE, "..", "bench", "loopcheck.py"), path],

@@ -50,3 +50,11 @@ def write(path, cycles=300, level=0.25, applied=None, bit_delay=0, vdd=1.2, seco
                 numbers = (clks, bs, first, vin, v2p, v2n, vdd)
                 stream.write("".join(f" {time:.9e} {number:.9e}" for number in numbers) + "\n")
     return v1, v2, y
+
+
+def rewrite(path, change):
+    """Passes the record's lines through change and writes them back."""
+    with open(path) as stream:
+        lines = stream.readlines()
+    with open(path, "w") as stream:
+        stream.writelines(change(lines))
