@@ -191,13 +191,13 @@ open: the CMFB range and the first-stage current balance need another pass.
 
 Input common mode after reset
 -----------------------------
-At slow_cold the OTA1 input common mode leaves V_CMI by 177 mV at the first phase 2 after RST_N
-is released and is still 22 mV away at the end of that period. It then decays by about 7/9 a
-period, as each phase 1 parks the Cs1 and Cdac1 top plates at V_CMI again. We take the cause to
-be the output clamp. Reset holds the outputs at VCM, which is not exactly the output common mode
-that the switched-capacitor CMFB settles to, so the output common mode steps at release and Ci1
-carries the step to the summing nodes. No run has tested this yet, and the row reset_common_mode
-stays open.
+At slow_cold the OTA1 input common mode leaves V_CMI by 177 mV at the first phase 2 after RST_N is
+released (signoff run in CI) and is still 22 mV away at the end of that period. It falls by about a
+fifth a period, as each phase 1 parks the Cs1 and Cdac1 top plates at V_CMI again, and is still 2
+mV away after 24 periods. We take the cause to be the output clamp. Reset holds the outputs at VCM,
+which is not exactly the output common mode that the switched-capacitor CMFB settles to, so the
+output common mode steps at release and Ci1 carries the step to the summing nodes. No run has
+tested this yet, and the row reset_common_mode stays open.
 
 Transient run twice
 -------------------

@@ -34,7 +34,7 @@ simulation.
      - high
      - Offset bench measures code 0, rounds the code, confirms it with its neighbours, then sweeps supply and temperature, 2 cycles to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: the modulator deck runs at 2.6 s of CPU a period (13 minutes a corner against 6) and stops early at every corner, so its slow_cold time is not measured yet. See README.
+     - Open: in the CI run the modulator bench took 1087 s, 1118 s and 1122 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 405 s to 476 s a sample against 2 minutes, most of it for the step guard of R12. The whole CI run took 36.5 minutes on 8 cores. See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
@@ -58,19 +58,19 @@ simulation.
      - medium
      - Reset ties the summing nodes to V_CMI and the outputs to VCM, holds phase 1, and clamps each OTA first-stage output to its replica so that the output stage does not fight the clear switches.
      - bench reset at slow_cold: OTA1 input common mode within 10 mV of V_CMI over 24 periods after a 2 ms reset.
-     - Open: the reset transient stops with a time step too small before the window ends (the same cause as the modulator).
+     - Open: the reset bench now runs through at slow_cold and reads 177.1 mV in the CI run, 22 mV of it still at the end of the first period after release (design notes, "Input common mode after reset").
    * - R8
      - The port table gave the input pins twice the -6 dBFS level.
      - medium
      - VCM +/- 0.125 V on each pin.
      - bench/gain.py refuses a record whose INP - INN is not +/-250 mV within 2 mV; tests/test_gain.py covers it.
-     - Held in the unit tests; the modulator bench has not reached the check yet.
+     - Held: the CI run read +/-250.014 mV, +/-249.989 mV and +/-250.008 mV at typical, slow_cold and fast_hot.
    * - R9
      - The gain estimate needs the exact bit window.
      - medium
      - v1 is read in phase 1, when the first integrator holds its end-of-phase-2 value, and the bits are read in the middle of the phase-2 intervals between the two readings.
      - tests/test_gain.py: known answers, a record whose bits lag by one period, a case where a window one bit out of place moves the gain by 2 %, and missing, cut and garbled records.
-     - Held: 8 tests pass in make unit.
+     - Held: the gain tests pass in make unit, with repeated and backwards time points added.
    * - R10
      - Trim polarity opposite to its natural reading: code +1 acted as -0.75 mV, so a controller written for +0.75 mV runs away.
      - high
@@ -86,21 +86,21 @@ simulation.
    * - R12
      - Long transients stop with a NaN from a regenerative node: a Newton iterate ran to 1e7 V or more within a 5 ns to 30 ns step across a comparator decision, and the kit's PSP models return NaN there.
      - high
-     - The StrongARM, the SR latch and every flip-flop are slowed by long devices and MIM loads on their state nodes; the comparator still decides within 90 ns at every corner. The long benches keep the step under 2 ns for 200 ns after each CLK rising edge with a breakpoint source.
+     - The StrongARM, the SR latch and every flip-flop are slowed by long devices and MIM loads on their state nodes. The long benches keep the step under 2 ns for 200 ns after each CLK rising edge with a breakpoint source.
      - bench modulator at every corner, bench reset at slow_cold, bench offset over its mismatch samples, all on the stock ngspice.
-     - See the README table for the runs. The design notes record the mechanism and the runaway places that a diagnostic build listed without the step guard.
+     - Held for the modulator at every corner and for the reset bench in the CI run. Open for the offset bench at fast_hot, where two of ten samples stopped at ff and -40 C, with the first OTA's outputs at VDD (design notes, "First OTA at ff and -40 C"). The comparator decides in 70.9 ns, 82.7 ns and 69.3 ns.
    * - R13
      - The loop can misbehave while the gain reads right: BS fell with the end of the strobe, the DAC applied the wrong level and the second integrator sat at its rails, while the gain read 0.994.
      - high
      - bench/loopcheck.py reads the modulator record: v1 at the end of each phase 2, the second integrator's outputs against both rails, the bit density of each window, the DAC level that each first-integrator step shows against the bit on BS, and every CLKS period.
      - Rows loop_v1_swing, loop_v2_headroom, loop_density, loop_dac and loop_clks_period at every corner; tests/test_loopcheck.py (ideal loop, a rail, a lost CLKS edge, a swapped bit, an inverted BS, missing and garbled records).
-     - See the README table.
+     - Held in the CI run: v1 at most 0.178 V, v2 at least 0.373 V from a rail, density within 0.0078, no DAC step against BS, no CLKS period off.
    * - R14
      - Power netted out current pushed into a bench source.
      - medium
      - The supply's power plus, for REFP, REFN and VCM, the magnitude of each pin's average current times its voltage. The bench prints I(VDD) and each pin's current.
      - bench modulator, row power.
-     - See the README table.
+     - Held: 3.305 uW at typical in the CI run, with VDD at 2.748 uA, REFP 7.03 nA, REFN -6.81 nA and VCM -0.49 nA.
    * - R15
      - The loop benches rebuild the phase-2 network by hand, so an extracted first integrator would never enter the phase-margin rows.
      - medium
@@ -112,7 +112,7 @@ simulation.
      - medium
      - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
      - cpu_s and time_points of every long bench, recorded in the README.
-     - See the README for the CPU figures.
+     - Held for the reloads: the offset bench loads its netlist once a sample. Its CPU is still over budget (R3).
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead

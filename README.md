@@ -45,48 +45,72 @@ fixed charge into the first integrator every period.
 
 ## Results
 
-All figures come from schematic simulations by `signoff run signoff/rufsigmadelta.toml` on this
-machine, each bench at the three corners of the specification (typical: tt, 1.2 V, 27 C;
-slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot: ff, 1.32 V, 105 C, res and cap bcs).
-Nothing is drawn yet, so no figure comes from an extracted layout. Rows that are not met yet are
-listed in `signoff/pending` with their reasons.
+Every figure below comes from a schematic simulation in the CI run of `bash .ci/run` on a fresh
+clone of commit 78b0ec9, whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN. Each
+bench ran at the three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss,
+1.08 V, -40 C, res and cap wcs; fast_hot: ff, 1.32 V, 105 C, res and cap bcs). Nothing is drawn
+yet, so no figure comes from an extracted layout. Rows that are not met yet are listed in
+`signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | not measured | not measured | 0.99971 | modulator | open: the whole-modulator transient stops (doc/design_notes.rst, "Modulator transient stops") |
-| power | at most 5 uW, typical | not measured | | | modulator | open, same cause |
+| gain_typical, gain | 0.98 to 1.02 | 0.99985 | 0.99996 | 0.99978 | modulator | met |
+| power | at most 5 uW, typical | 3.305 uW | 1.858 uW | 6.220 uW | modulator | met (typical only) |
 | phase_margin_int1 | at least 55 deg | 97.6 | 99.7 | 98.7 | loop_int1 | met |
 | phase_margin_int2 | at least 55 deg | 102.8 | 99.4 | 105.5 | loop_int2 | met |
 | bias_startup | at most 200 us | 6.04 | 7.39 | 5.00 | startup | met |
-| offset_trimmed | at most 1.0 mV | 0.108, 0.277 (2 of 10 samples) | none of 10 | 0.396 (1 of 10) | offset | open: 25 of 30 mismatch runs stopped or lost clock edges, and 2 more gave 62 mV and 125 mV from records whose DAC alternation went wrong |
-| offset_untrimmed | reported | -0.75, 0.14, 0.32, -4.59 (4 samples) | | 0.22 (1 sample) | offset | stretch, not measured in 25 of 30 runs |
-| trim step against 0.75 mV (project row) | at most 10 % | 0.749 mV, 0.19 % | | | trim | met |
-| trim transfer, monotonic (project row) | rising with the code | -11.944, -0.716, +0.032, +0.781, +11.262 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
-| reset common mode, OTA1 input (project row) | at most 10 mV | | not measured | | reset | open, same cause as the modulator |
+| offset_trimmed, 10 samples | at most 1.0 mV | 0.12 to 0.45 | 0.18 to 0.43 | 0.15 to 7.56 in 8 samples, 2 stopped | offset | open at fast_hot |
+| offset_untrimmed, 10 samples | reported | -3.64 to +3.06 | -3.44 to +2.80 | -3.97 to +3.82 in 8 samples | offset | stretch |
+| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.178 | 0.143 | 0.144 | modulator | met |
+| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.403 | 0.381 | 0.373 | modulator | met |
+| loop: bit density error (project row) | at most 0.03 | 0.000014 | 0.000011 | 0.0078 | modulator | met |
+| loop: DAC steps against BS (project row) | 0 | 0 | 0 | 0 | modulator | met |
+| loop: CLKS period error (project row) | at most 1 % | 0 | 0 | 0 | modulator | met |
+| trim step against 0.75 mV (project row) | at most 10 % | 0.7486 mV, 0.18 % | | | trim | met |
+| trim transfer, monotonic (project row) | rising with the code | -11.960, -0.732, +0.019, +0.765, +11.249 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
+| reset common mode, OTA1 input (project row) | at most 10 mV | | 177.1 mV | | reset | open |
 | bias settled, V_CMI window (project rows) | +/-5 %, 200 mV to 300 mV | 0.0002 %, 250.6 mV | 0.0001 %, 256.1 mV | -0.0002 %, 230.3 mV | startup | met |
-| clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 30.8, 13.8 ns | 34.0, 16.7 ns | 26.0, 11.0 ns | clockgen | met |
+| clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 33, 14 ns | 26, 10 ns | clockgen | met |
 | clock reset: phase 1 held, ends first after release (project row) | 1 | 1 | 1 | 1 | clockgen | met |
-| comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 1.99 ns | 0, 3.74 ns | 0, 1.10 ns | comparator | met |
+| comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 70.9 ns | 0, 82.7 ns | 0, 69.3 ns | comparator | met |
+
+The modulator bench shows that the loop works, not only that it ran. bench/loopcheck.py reads
+the same record as the gain calculation and compares it with the ideal loop: v1 at the end of
+each phase 2 (the ideal loop reaches 0.18 V at +/-0.25 V), the second integrator's outputs
+against both rails at every point, the bit density of each counted window, the DAC level that
+each step of the first integrator shows against the bit on BS, and every CLKS period. The power
+figure adds the magnitude of each reference pin's current times its voltage to the supply's
+power. At typical VDD carries 2.748 uA, REFP 7.03 nA, REFN -6.81 nA and VCM -0.49 nA.
+
+At fast_hot the offset bench sweeps the ff process to -40 C, where the first OTA loses its
+common-mode feedback and its outputs sit at VDD. There the offset reads 1.35 mV with no
+mismatch in a hand run of the same deck, and in the CI run three samples read 1.60 mV, 2.33 mV
+and 7.56 mV and two stopped with a time step too small at that point. After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 177 mV in the
+first phase 2. A hand run of the same deck shows 22 mV left at the end of that period, under
+10 mV after about four periods, and still 2 mV after 24. The design notes describe both.
 
 The loop benches hold the OTA in its phase-2 network with the bias block's real currents, and
 close the DC loop through inductors that are open above 100 Hz. The OTA's open-loop gain is about
 69 dB in the first integrator's network and 66 dB in the second's at 100 Hz (the loop gain
 printed by the benches, divided by the feedback factor).
 
-At fast_hot the modulator record runs through all 18 ms: in the CI run of `bash .ci/run` on a
-fresh clone, signoff read a gain of 0.99971 from it (+249.93 mV and -249.93 mV estimated for
-+/-250 mV at the pins), after 1792 s of CPU and 70,976 time points. The bench's power figure
-there is 5.94 uW at 1.32 V and 105 C, where the specification sets no limit. The gain rows stay
-open until typical and slow_cold run through as well.
+### Run time
 
-CPU time (review finding R3): the modulator bench's deck took 2.6 s of CPU a sample period at
-typical over its first 2.5 ms in a hand run of the same deck, so its 294 periods would need about
-13 minutes a corner against the 6 minutes planned. At slow_cold the modulator record stopped at
-0.36 ms, so its CPU time there is not measured yet. The offset bench's ngspice reported 14 s to
-45 s of analysis time a slow_cold mismatch sample, while its processes showed up to about
-5.5 minutes of CPU each in ps during the run, so ngspice's analysis time does not cover most of
-it, and the 2 minute budget a sample is not met. The long benches print their time and time
-points as cpu_s and time_points. The whole sign-off run took 31 minutes of wall time on 8 cores.
+The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above:
+
+| Bench | CPU a run | Time points a run | Runs |
+|---|---|---|---|
+| modulator | 1087 s, 1118 s, 1122 s (typical, slow_cold, fast_hot) | 182,589 to 190,223 | 3 |
+| offset | 405 s to 476 s a sample | about 91,000 | 30 |
+| trim | 189 s | 43,954 | 1 |
+| reset | 159 s | 32,821 | 1 |
+
+The whole `bash .ci/run` took 36.5 minutes of wall time on 8 cores, of which the sign-off's spec
+check took 2180 s. The modulator bench costs about 18 CPU minutes a corner against the 6 planned,
+and the offset bench 7 to 8 against 2 a sample. The step guard in bench/sources.spi is most of
+the difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it triples the
+time points, but without it the kit's PSP models let Newton's iterate run away there and the
+transient stops (design notes, "Modulator transient stops").
 
 ## Running it
 
@@ -97,7 +121,7 @@ The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 ki
 
 ```
 make setup sim     # install what is missing, then run the modulator at typical: gain and power
-make setup test    # install what is missing, then the unit tests and the whole sign-off run
+make setup test    # install what is missing, then the unit tests and a whole sign-off run of each configuration
 ```
 
 `make setup` stops with a clear message where the kit or `signoff` is missing. CI runs
@@ -108,8 +132,8 @@ make setup test    # install what is missing, then the unit tests and the whole 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
-| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py) and the run statistics (bench/runstats.py) |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the list of open items |
+| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py) and the run statistics (bench/runstats.py) |
+| signoff/ | sign-off configuration, the copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the project's own measurement code; tests/cases/ holds their input writers |
 | doc/ | design review, design notes |
 | tools/ | setup script |
