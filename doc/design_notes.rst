@@ -105,7 +105,10 @@ The SR latch's gates loaded the two StrongARM outputs differently in each latch 
 Comparator leakage
 ------------------
 Minimum-length PMOS and a 2 um tail leaked 43 nA to 62 nA at fast_hot. The PMOS are now 0.3 um
-to 0.5 um long and the tail 1 um wide, and the leakage is 16 nA to 18 nA.
+to 0.5 um long and the tail 1 um wide, and the leakage was 16 nA to 18 nA. Since the
+regenerative loops were slowed (see "Modulator transient stops"), the comparator bench reads
+97 nA decided and 54 nA precharged at fast_hot in the CI run, against 6.0 nA and 1.8 nA at
+typical. The cause is not traced yet. No power limit applies at fast_hot.
 
 Clock latches decided by the solver
 -----------------------------------
