@@ -54,18 +54,25 @@ def rising_edges(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def estimate(time, record, edges, first, period):
-    """Input estimate over COUNTED_CYCLES phase-2 intervals, starting at edges[first].
+def window(time, record, edges, first, period):
+    """The counted window from edges[first]: its v1 reading times, its bits (+1 or -1) and its mean input.
 
     v1 is read late in phase 1, when the first integrator holds its end-of-phase-2 value, and each bit
     is read in the middle of the phase 2 that it drives."""
     last = first + COUNTED_CYCLES
     if first < 0 or last >= len(edges):
         raise RecordError("the record is too short for the counted window")
+    readings = edges[first:last + 1] - period / 16
     level = (record["bs"].max() + record["bs"].min()) / 2
     bits = np.where(np.interp(edges[first:last] + period / 4, time, record["bs"]) > level, 1.0, -1.0)
-    v1_start, v1_end = np.interp([edges[first] - period / 16, edges[last] - period / 16], time, record["v1"])
     input_mean = np.interp(np.linspace(edges[first], edges[last], 257), time, record["vin"]).mean()
+    return readings, bits, input_mean
+
+
+def estimate(time, record, edges, first, period):
+    """Input estimate over COUNTED_CYCLES phase-2 intervals, starting at edges[first]."""
+    readings, bits, input_mean = window(time, record, edges, first, period)
+    v1_start, v1_end = np.interp(readings[[0, -1]], time, record["v1"])
     return VREF * bits.mean() + 7 * (v1_end - v1_start) / COUNTED_CYCLES, input_mean
 
 

@@ -16,14 +16,10 @@ FORMATS = {"v1_peak_v": ".6f", "v2_headroom_v": ".6f", "density_error": ".6f", "
 
 def readings(time, record, edges, first, period):
     """v1, v2p, v2n and vdd at the window's v1 reading points and all through it, its bits and its mean input."""
-    _, input_mean = gain.estimate(time, record, edges, first, period)
-    last = first + gain.COUNTED_CYCLES
-    points = edges[first:last + 1] - period / 16
+    points, bits, input_mean = gain.window(time, record, edges, first, period)
     values = {name: np.interp(points, time, record[name]) for name in ("v1", "v2p", "v2n", "vdd")}
     inside = (time >= points[0]) & (time <= points[-1])
     values.update({f"{name}_all": record[name][inside] for name in ("v2p", "v2n", "vdd")})
-    level = (record["bs"].max() + record["bs"].min()) / 2
-    bits = np.where(np.interp(edges[first:last] + period / 4, time, record["bs"]) > level, 1.0, -1.0)
     return values, bits, input_mean
 
 
