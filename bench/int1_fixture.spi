@@ -2,6 +2,8 @@
 .include sources.spi
 .param code=0
 .param release=100u
+* The benches read v1 up to the eleventh CLKS rise, 11.49 periods after release.
+.param stop_time={release + 11.75 * period}
 
 * trim code, two's complement
 .param unsigned={code < 0 ? code + 32 : code}

@@ -9,8 +9,6 @@
 .include ../cells/clockgen.spice
 .include int1_fixture.spi
 
-.param stop_time={release + 13 * period}
-
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
 .tran 2u {stop_time}
@@ -30,6 +28,7 @@ let offsets = vector(10)
 let point = 0
 let last = 0
 let chosen = 0
+let first_sweep = 10
 let best = 0
 let code = 0
 let index = 0
@@ -53,7 +52,7 @@ let temps[0] = 27
 let supplies[0] = 1.2
 let codes[0] = 0
 
-* code 0 at 27 C and 1.2 V, the chosen code and its neighbours, then supply and temperature
+* code 0 at 27 C and 1.2 V, the rounded code and one neighbour, then supply and temperature
 while point <= last
 
   * supply, bench logic levels, code and temperature, set without reloading the netlist
@@ -88,46 +87,53 @@ while point <= last
     if chosen < -16
       let chosen = -16
     end
-    let codes[1] = chosen - 1
-    let codes[2] = chosen
-    let codes[3] = chosen + 1
-    if codes[3] > 15
-      let codes[3] = 15
-    end
-    if codes[1] < -16
-      let codes[1] = -16
-    end
+    let codes[1] = chosen
     let temps[1] = 27
-    let temps[2] = 27
-    let temps[3] = 27
     let supplies[1] = 1.2
+    let last = 1
+  end
+  * Code +1 adds +0.75 mV and the transfer rises with the code, so only the neighbour on the
+  * residual's other side can leave less.
+  if point = 1
+    let codes[2] = chosen - 1
+    if offsets[1] < 0
+      let codes[2] = chosen + 1
+    end
+    let temps[2] = 27
     let supplies[2] = 1.2
-    let supplies[3] = 1.2
-    let last = 3
+    let last = 2
+    if codes[2] > 15
+      let last = 1
+    end
+    if codes[2] < -16
+      let last = 1
+    end
   end
-  if point = 3
-    let best = 2
-    if abs(offsets[1]) < abs(offsets[best])
+  if point = last
+    if point < 3
       let best = 1
-    end
-    if abs(offsets[3]) < abs(offsets[best])
-      let best = 3
-    end
-    let code = codes[best]
-    let residual_mv = offsets[best] * 1e3
-    let worst = abs(offsets[best])
-    let index = 4
-    foreach temperature -40 27 105
-      foreach supply 1.08 1.32
-        let temps[index] = $temperature
-        let supplies[index] = $supply
-        let codes[index] = code
-        let index = index + 1
+      if last = 2
+        if abs(offsets[2]) < abs(offsets[1])
+          let best = 2
+        end
       end
+      let code = codes[best]
+      let residual_mv = offsets[best] * 1e3
+      let worst = abs(offsets[best])
+      let index = last + 1
+      foreach temperature -40 27 105
+        foreach supply 1.08 1.32
+          let temps[index] = $temperature
+          let supplies[index] = $supply
+          let codes[index] = code
+          let index = index + 1
+        end
+      end
+      let first_sweep = last + 1
+      let last = index - 1
     end
-    let last = 9
   end
-  if point > 3
+  if point >= first_sweep
     if abs(offsets[point]) > worst
       let worst = abs(offsets[point])
     end

@@ -9,7 +9,6 @@
 .include ../cells/clockgen.spice
 .include int1_fixture.spi
 
-.param stop_time={release + 13 * period}
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)

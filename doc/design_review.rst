@@ -32,13 +32,13 @@ simulation.
    * - R3
      - CI CPU time several times over budget.
      - high
-     - Offset bench measures code 0, rounds the code, confirms it with its neighbours, then sweeps supply and temperature, 2 cycles to settle and 8 counted a point.
+     - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 3 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
      - Open: in the CI run the modulator bench took 1087 s, 1118 s and 1122 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 405 s to 476 s a sample against 2 minutes, most of it for the step guard of R12. The whole CI run took 36.5 minutes on 8 cores. See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
-     - The offset bench keeps the smallest of the rounded code and its neighbours; the controller will compare c and c + 1.
+     - The offset bench keeps the smaller of the rounded code and its neighbour on the residual's other side (the other neighbour can only leave more, as the transfer rises with the code); the controller will compare c and c + 1.
      - Offset bench residual at 27 C; controller bench (not built).
      - Offset bench: built. Controller: not built, listed in signoff/pending.
    * - R5
