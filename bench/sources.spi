@@ -26,30 +26,16 @@ Vrst rst_source 0 pwl(0 0 {release} 0 {release + 10n} {vdd})
 Rrst rst_source rst_n 1k
 
 * step guard
-* ngspice has no maximum step for a time window, but it never steps across a source breakpoint,
-* and it takes about four steps between two, the last 0.4 of their spacing. This source, on a
-* node of its own, has a vertex every 4 ns, so the step stays under 2 ns for 152 ns after each
-* CLK rise where CLKS rises (divider, then phase 2 and the DAC drive 90 ns after it at
-* slow_cold) and for 200 ns after each one where CLKS falls (the comparator's strobe: BS moves
-* up to 180 ns after it at slow_cold). CLKS rises at period / 8 plus whole periods when the reset
-* is released between 5/8 and 9/8 of a period past a whole period, as in every bench here.
+* ngspice has no maximum step for a time window, but it never steps across a source breakpoint.
+* This source, on a node of its own, has a vertex every 4 ns for 200 ns after each CLK rising
+* edge, so the step stays short where the flip-flops, phases and comparator switch (the last, BS,
+* up to 168 ns after the edge at slow_cold).
 .param edge={period / 8}
-.param strobe={5 * period / 8}
-Vguard guard 0 pwl(0 0 {edge + 4n} 0 {edge + 8n} 0 {edge + 12n} 0 {edge + 16n} 0 {edge + 20n} 0
-+ {edge + 24n} 0 {edge + 28n} 0 {edge + 32n} 0 {edge + 36n} 0 {edge + 40n} 0 {edge + 44n} 0
-+ {edge + 48n} 0 {edge + 52n} 0 {edge + 56n} 0 {edge + 60n} 0 {edge + 64n} 0 {edge + 68n} 0
-+ {edge + 72n} 0 {edge + 76n} 0 {edge + 80n} 0 {edge + 84n} 0 {edge + 88n} 0 {edge + 92n} 0
-+ {edge + 96n} 0 {edge + 100n} 0 {edge + 104n} 0 {edge + 108n} 0 {edge + 112n} 0 {edge + 116n} 0
-+ {edge + 120n} 0 {edge + 124n} 0 {edge + 128n} 0 {edge + 132n} 0 {edge + 136n} 0 {edge + 140n} 0
-+ {edge + 144n} 0 {edge + 148n} 0 {edge + 152n} 0 {strobe + 4n} 0 {strobe + 8n} 0 {strobe + 12n} 0
-+ {strobe + 16n} 0 {strobe + 20n} 0 {strobe + 24n} 0 {strobe + 28n} 0 {strobe + 32n} 0
-+ {strobe + 36n} 0 {strobe + 40n} 0 {strobe + 44n} 0 {strobe + 48n} 0 {strobe + 52n} 0
-+ {strobe + 56n} 0 {strobe + 60n} 0 {strobe + 64n} 0 {strobe + 68n} 0 {strobe + 72n} 0
-+ {strobe + 76n} 0 {strobe + 80n} 0 {strobe + 84n} 0 {strobe + 88n} 0 {strobe + 92n} 0
-+ {strobe + 96n} 0 {strobe + 100n} 0 {strobe + 104n} 0 {strobe + 108n} 0 {strobe + 112n} 0
-+ {strobe + 116n} 0 {strobe + 120n} 0 {strobe + 124n} 0 {strobe + 128n} 0 {strobe + 132n} 0
-+ {strobe + 136n} 0 {strobe + 140n} 0 {strobe + 144n} 0 {strobe + 148n} 0 {strobe + 152n} 0
-+ {strobe + 156n} 0 {strobe + 160n} 0 {strobe + 164n} 0 {strobe + 168n} 0 {strobe + 172n} 0
-+ {strobe + 176n} 0 {strobe + 180n} 0 {strobe + 184n} 0 {strobe + 188n} 0 {strobe + 192n} 0
-+ {strobe + 196n} 0 {strobe + 200n} 0 {period} 0) r=0
+Vguard guard 0 pwl(0 0
++ {edge + 4n} 0 {edge + 8n} 0 {edge + 12n} 0 {edge + 16n} 0 {edge + 20n} 0 {edge + 24n} 0 {edge + 28n} 0 {edge + 32n} 0 {edge + 36n} 0 {edge + 40n} 0
++ {edge + 44n} 0 {edge + 48n} 0 {edge + 52n} 0 {edge + 56n} 0 {edge + 60n} 0 {edge + 64n} 0 {edge + 68n} 0 {edge + 72n} 0 {edge + 76n} 0 {edge + 80n} 0
++ {edge + 84n} 0 {edge + 88n} 0 {edge + 92n} 0 {edge + 96n} 0 {edge + 100n} 0 {edge + 104n} 0 {edge + 108n} 0 {edge + 112n} 0 {edge + 116n} 0 {edge + 120n} 0
++ {edge + 124n} 0 {edge + 128n} 0 {edge + 132n} 0 {edge + 136n} 0 {edge + 140n} 0 {edge + 144n} 0 {edge + 148n} 0 {edge + 152n} 0 {edge + 156n} 0 {edge + 160n} 0
++ {edge + 164n} 0 {edge + 168n} 0 {edge + 172n} 0 {edge + 176n} 0 {edge + 180n} 0 {edge + 184n} 0 {edge + 188n} 0 {edge + 192n} 0 {edge + 196n} 0 {edge + 200n} 0
++ {period / 2} 0) r=0
 Rguard guard 0 1meg
