@@ -165,7 +165,7 @@ Two changes together fixed it, and neither alone did:
   window, but it never steps across a source breakpoint, so bench/sources.spi has a source on a
   node of its own with a vertex every 4 ns for 200 ns after each CLK rising edge. The phases
   switch 62 ns to 69 ns after the edge at typical, and BS 105 ns to 111 ns after it at typical,
-  90 ns to 122 ns at fast_hot and 130 ns to 168 ns at slow_cold. A first guard from 20 ns to
+  90 ns to 122 ns at fast_hot and 130 ns to 180 ns at slow_cold. A first guard from 20 ns to
   144 ns let the slow_cold modulator stop at 13.3 ms and the reset bench at 3.03 ms, each within
   about 50 ns of a stretch that it left open.
 
@@ -178,9 +178,32 @@ CLK edge: in the comparator, a clock generator driver, switches of both integrat
 class-AB stack, the bias and the CLKS load. That build is for diagnosis only, and every figure
 here comes from the stock ngspice.
 
-The guard triples the time points, so the modulator bench costs 15 to 20 CPU minutes a corner
-against the 6 planned. Coarser vertices would cut that, but a step of 7.8 ns was among those that
-ran away, and the guard keeps its steps under 2 ns.
+Step guard cost
+---------------
+After each breakpoint ngspice cuts the step to a tenth of the spacing and the order to one, then
+doubles the step, so the guard takes about four steps a vertex. It triples the time points (about
+600 a period against 166 without it, in a cut-down modulator deck at typical) and doubles the CPU
+time. On a host that ran the same benches 2.5 to 3 times slower than the host of an earlier CI
+run (3229 s of CPU against 1087 s for the modulator at typical), a CI run was stopped after 55
+minutes with a third of its offset samples done. Two lighter guards were tried in CI, and each
+stopped a run that the guard above runs through:
+
+- a vertex every 5 ns, for 150 ns after the CLK rise where CLKS rises and 200 ns after the one
+  where the comparator is strobed: the modulator's time points fell from 185,392 to 145,585 at
+  typical, but one slow_cold offset sample stopped with a time step too small 85 ns after a CLK
+  edge, inside the window;
+- a vertex every 4 ns with the same windows (152 ns and 200 ns): that offset sample ran through
+  in a hand run, but the modulator at typical stopped at 3.79 ms, 73 ns after a CLKS edge, again
+  inside the window.
+
+So whether a run meets a runaway turns on the whole step pattern, and a guard that keeps the step
+under 2 ns in its windows does not make the circuits safe. The guard stays as above, with which the
+modulator at every corner and all ten slow_cold offset samples ran through in the CI run of
+78b0ec9, and the lasting fix is in the circuits: regenerative loops slow enough that ngspice's own
+steps near an edge cannot run away. The offset bench was made cheaper instead: it measures the one
+neighbour of the rounded code on the residual's other side, as the other one can only leave more,
+and it stops after its last reading, 9 runs of 11.75 periods after release a sample instead of 10
+of 13.
 
 First OTA at ff and -40 C
 -------------------------

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan
-alone. The table keeps each finding with its failing case, severity, the
-fix that the design carries, and the test or run that covers it now. A second review of the plan
-added R10 and R11, and the review of the first cut added R12 to R16. Figures name the run that made them; every figure here comes from a schematic
-simulation.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone.
+The table keeps each finding with its failing case, severity, the fix that the design carries, and
+the test or run that covers it now. A second review of the plan added R10 and R11, and the review
+of the first cut added R12 to R16. Figures name the run that made them, and 'the CI run' is `bash
+.ci/run` on a fresh clone of commit 1b2c545; every figure here comes from a schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +22,19 @@ simulation.
      - high
      - Trim top plates sit on the switched top-plate node of Cdac1 (V_CMI in phase 1, summing node in phase 2), shared with Cs1.
      - bench trim at typical: codes -16, -1, 0, +1, +15.
-     - Held: offsets -11.944, -0.716, +0.032, +0.781 and +11.262 mV, monotonic, 0.749 mV a step (0.19 % from 0.75 mV), schematic, signoff run.
+     - Held: offsets -11.960, -0.732, +0.019, +0.765 and +11.249 mV, monotonic, 0.7486 mV a step (0.18 % from 0.75 mV), schematic, CI run of 1b2c545.
    * - R2
      - Two's complement code on an array whose bits all add.
      - high
      - The 16-unit takes the other reference, weight -16.
      - The same trim sweep.
-     - Held: the span from -16 to +15 is 23.21 mV, 31 steps of 0.749 mV, schematic, signoff run.
+     - Held: the span from -16 to +15 is 23.21 mV, 31 steps of 0.7487 mV, schematic, CI run of 1b2c545.
    * - R3
      - CI CPU time several times over budget.
      - high
      - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 3 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: in the CI run the modulator bench took 1087 s, 1118 s and 1122 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 405 s to 476 s a sample against 2 minutes, most of it for the step guard of R12. The whole CI run took 36.5 minutes on 8 cores. See README.
+     - Open: in the CI run of 1b2c545, on a host 2.5 to 3 times slower than that of the run of 78b0ec9, the modulator bench took 2903 s, 2898 s, 3048 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 751 s to 1142 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 80.5 minutes on 8 cores (36.5 minutes for 78b0ec9). See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium

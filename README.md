@@ -46,7 +46,7 @@ fixed charge into the first integrator every period.
 ## Results
 
 Every figure below comes from a schematic simulation in the CI run of `bash .ci/run` on a fresh
-clone of commit 78b0ec9, whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN. Each
+clone of commit 1b2c545, whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN. Each
 bench ran at the three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss,
 1.08 V, -40 C, res and cap wcs; fast_hot: ff, 1.32 V, 105 C, res and cap bcs). Nothing is drawn
 yet, so no figure comes from an extracted layout. Rows that are not met yet are listed in
@@ -96,21 +96,25 @@ printed by the benches, divided by the feedback factor).
 
 ### Run time
 
-The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above:
+The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above,
+on a host that ran every bench 2.5 to 3 times slower than the host of the CI run of 78b0ec9:
 
-| Bench | CPU a run | Time points a run | Runs |
-|---|---|---|---|
-| modulator | 1087 s, 1118 s, 1122 s (typical, slow_cold, fast_hot) | 182,589 to 190,223 | 3 |
-| offset | 405 s to 476 s a sample | about 91,000 | 30 |
-| trim | 189 s | 43,954 | 1 |
-| reset | 159 s | 32,821 | 1 |
+| Bench | CPU a run | Time points a run | Runs | CPU in the run of 78b0ec9 |
+|---|---|---|---|---|
+| modulator | 2903 s, 2898 s, 3048 s (typical, slow_cold, fast_hot) | 182,589 to 190,223 | 3 | 1087 s, 1118 s, 1122 s |
+| offset | 751 s to 1142 s a sample | about 74,000 | 30 | 405 s to 476 s, 10 runs of 13 periods |
+| trim | 496 s | 39,676 | 1 | 189 s |
+| reset | 313 s | 32,821 | 1 | 159 s |
 
-The whole `bash .ci/run` took 36.5 minutes of wall time on 8 cores, of which the sign-off's spec
-check took 2180 s. The modulator bench costs about 18 CPU minutes a corner against the 6 planned,
-and the offset bench 7 to 8 against 2 a sample. The step guard in bench/sources.spi is most of
-the difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it triples the
+The whole `bash .ci/run` took 80.5 minutes of wall time on 8 cores here, of which the
+sign-off's spec check took 4821 s; the run of 78b0ec9 took 36.5 minutes. The modulator bench
+costs 3 to 9 times the 6 CPU minutes a corner that were planned, and the offset bench 3 to 10
+times the 2 a sample, on the two hosts. The step guard in bench/sources.spi is most of the
+difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it triples the
 time points, but without it the kit's PSP models let Newton's iterate run away there and the
-transient stops (design notes, "Modulator transient stops").
+transient stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a
+run that this one runs through (design notes, "Step guard cost"), so the cost stays until the
+circuits themselves are safe at the simulator's own steps.
 
 ## Running it
 
