@@ -182,19 +182,21 @@ Step guard cost
 ---------------
 After each breakpoint ngspice cuts the step to a tenth of the spacing and the order to one, then
 doubles the step, so the guard takes about four steps a vertex. It triples the time points (about
-600 a period against 166 without it, in a cut-down modulator deck at typical) and doubles the CPU
-time. On a host that ran the same benches 2.5 to 3 times slower than the host of an earlier CI
-run (3229 s of CPU against 1087 s for the modulator at typical), a CI run was stopped after 55
-minutes with a third of its offset samples done. Two lighter guards were tried in CI, and each
-stopped a run that the guard above runs through:
+600 a period against 166 without it, in a hand run of a cut-down modulator deck at typical, on
+the schematic) and doubles the CPU time. On a host that ran the same benches 2.5 to 3 times
+slower than the host of the CI run of 78b0ec9, the CI run of 6dd6be5 (3229 s of CPU against
+1087 s for the modulator at typical, schematic) was stopped after 55 minutes with a third of its
+offset samples done. Two lighter guards were tried in CI, and each stopped a run that the guard
+above runs through (all schematic):
 
 - a vertex every 5 ns, for 150 ns after the CLK rise where CLKS rises and 200 ns after the one
-  where the comparator is strobed: the modulator's time points fell from 185,392 to 145,585 at
-  typical, but one slow_cold offset sample stopped with a time step too small 85 ns after a CLK
+  where the comparator is strobed (CI run of 8f612a0): the modulator's time points at typical
+  fell to 145,585 from the 185,392 of the CI run of 1b2c545, but its CPU time only to 2815 s from
+  2903 s, and one slow_cold offset sample stopped with a time step too small 85 ns after a CLK
   edge, inside the window;
-- a vertex every 4 ns with the same windows (152 ns and 200 ns): that offset sample ran through
-  in a hand run, but the modulator at typical stopped at 3.79 ms, 73 ns after a CLKS edge, again
-  inside the window.
+- a vertex every 4 ns with the same windows, 152 ns and 200 ns (CI run of f39d636): that offset
+  sample ran through in a hand run, but the modulator at typical stopped at 3.79 ms, 73 ns after
+  a CLKS edge, again inside the window.
 
 So whether a run meets a runaway turns on the whole step pattern, and a guard that keeps the step
 under 2 ns in its windows does not make the circuits safe. The guard stays as above, with which the
