@@ -1,9 +1,10 @@
-* loop_int1: differential loop gain of the first integrator's OTA in its phase-2 network
+* loop_int1: differential loop gain of the first integrator in its phase-2 network, on the cell itself
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/bias.spice
 .include ../cells/ota.spice
+.include ../cells/integrator1.spice
 
 .param vdd=1.2
 
@@ -21,65 +22,25 @@ Vvcm vcm_source 0 0.55
 Rvcm vcm_source vcm 200
 Cvcm vcm 0 100n
 
-* phase 2 held, y = +1
-Vp2 p2 0 {vdd}
-Vp1 p1 0 0
+* phase 2 held, y = +1, trim code 0, reset off
+Vhi hi 0 {vdd}
+Vlo lo 0 0
 
-Xota vdd 0 gate_n gate_p outp outn iref vcmi vcm p1 vdd p2 0 0 ota
+Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref lo hi lo hi hi lo hi lo
++ hi lo lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n integrator1
 
-* loop broken at the OTA inputs: the summing node returns, the OTA input is driven
+* loop broken between the summing nodes and the OTA's gates: the summing node returns, the gate
+* is driven
 Vbreak_n gate_n sn dc 0 ac 0.5
 Vbreak_p gate_p sp dc 0 ac -0.5
 
-* plus side of the phase-2 network: Cs1, Cdac1 and the idle trim array on the top plate, Ci1 to the output
-XCsp tpp bsp cap_cmim w=31u l=31u
-XCdp tpp bdp cap_cmim w=31u l=31u
-XCtp tpp btp cap_cmim w=1.15u l=1.15u m=31
-XCip sp outp cap_cmim w=31u l=31u m=7
-XMtsum_p tpp vdd sp 0 sg13_lv_nmos w=0.3u l=0.13u
-XMtpk_p tpp 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-XMscm_pn bsp vdd vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMscm_pp bsp 0 vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMdrp_pn bdp vdd refp 0 sg13_lv_nmos w=0.5u l=0.13u
-XMdrp_pp bdp 0 refp vdd sg13_lv_pmos w=1u l=0.13u
-XMtcm_pn btp vdd vcm 0 sg13_lv_nmos w=0.3u l=0.13u m=5
-XMtcm_pp btp 0 vcm vdd sg13_lv_pmos w=0.6u l=0.13u m=5
-XMclr_sp sp 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-Cw_sp sp 0 10f
-Cw_tpp tpp 0 15f
-Cw_bsp bsp 0 15f
-Cw_bdp bdp 0 15f
-
-* minus side
-XCsn tpn bsn cap_cmim w=31u l=31u
-XCdn tpn bdn cap_cmim w=31u l=31u
-XCtn tpn btn cap_cmim w=1.15u l=1.15u m=31
-XCin sn outn cap_cmim w=31u l=31u m=7
-XMtsum_n tpn vdd sn 0 sg13_lv_nmos w=0.3u l=0.13u
-XMtpk_n tpn 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-XMscm_nn bsn vdd vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMscm_np bsn 0 vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMdrn_nn bdn vdd refn 0 sg13_lv_nmos w=0.5u l=0.13u
-XMdrn_np bdn 0 refn vdd sg13_lv_pmos w=1u l=0.13u
-XMtcm_nn btn vdd vcm 0 sg13_lv_nmos w=0.3u l=0.13u m=5
-XMtcm_np btn 0 vcm vdd sg13_lv_pmos w=0.6u l=0.13u m=5
-XMclr_sn sn 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-Cw_sn sn 0 10f
-Cw_tpn tpn 0 15f
-Cw_bsn bsn 0 15f
-Cw_bdn bdn 0 15f
-
-* output load in phase 2: clear switches and the second integrator's open input switches, wire
-XMclr_opn outp 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
-XMclr_opp outp vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-XMclr_onn outn 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
-XMclr_onp outn vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-XMnext_pn outp 0 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMnext_pp outp vdd vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMnext_nn outn 0 vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMnext_np outn vdd vcm vdd sg13_lv_pmos w=1u l=0.13u
-Cw_outp outp 0 40f
-Cw_outn outn 0 40f
+* output load in phase 2: the second integrator's open input switches and wire
+XMnext_pn outp lo vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+XMnext_pp outp hi vcm vdd sg13_lv_pmos w=1u l=0.13u
+XMnext_nn outn lo vcm 0 sg13_lv_nmos w=0.5u l=0.13u
+XMnext_np outn hi vcm vdd sg13_lv_pmos w=1u l=0.13u
+Cw_outp outp 0 20f
+Cw_outn outn 0 20f
 
 * DC operating point only: the summing nodes are servoed to V_CMI plus or minus half the output
 * difference, and the CMFB node to its balance value, each through an inductor. At 100 Hz and above
@@ -89,7 +50,7 @@ Ldc_p dm_p sp 1G
 Edm_n dm_n 0 vol='v(vcmi) - (v(outp) - v(outn)) / 2'
 Ldc_n dm_n sn 1G
 Ecm cm_dc 0 vol='v(vcmi) + (v(outp) + v(outn)) / 2 - v(vcm)'
-Ldc_cm cm_dc xota.cm 1G
+Ldc_cm cm_dc xint1.xota.cm 1G
 
 .options method=gear reltol=1e-4
 .control

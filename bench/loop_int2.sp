@@ -1,9 +1,11 @@
-* loop_int2: differential loop gain of the second integrator's OTA in its phase-2 network
+* loop_int2: differential loop gain of the second integrator in its phase-2 network, on the cell itself
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/bias.spice
 .include ../cells/ota.spice
+.include ../cells/integrator2.spice
+.include ../cells/comparator.spice
 
 .param vdd=1.2
 
@@ -21,59 +23,22 @@ Vvcm vcm_source 0 0.55
 Rvcm vcm_source vcm 200
 Cvcm vcm 0 100n
 
-* phase 2 held, y = +1
-Vp2 p2 0 {vdd}
-Vp1 p1 0 0
+* phase 2 held, y = +1, reset off
+Vhi hi 0 {vdd}
+Vlo lo 0 0
 
-Xota vdd 0 gate_n gate_p outp outn iref vcmi vcm p1 vdd p2 0 0 ota
+Xint2 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref lo hi lo hi hi lo hi lo
++ hi lo lo hi lo hi sp sn gate_p gate_n integrator2
 
-* loop broken at the OTA inputs: the summing node returns, the OTA input is driven
+* loop broken between the summing nodes and the OTA's gates: the summing node returns, the gate
+* is driven
 Vbreak_n gate_n sn dc 0 ac 0.5
 Vbreak_p gate_p sp dc 0 ac -0.5
 
-* plus side of the phase-2 network: Cs2 and Cdac2 on the top plate, Ci2 to the output
-XCsp tpp bsp cap_cmim w=8.1u l=8.1u m=7
-XCdp tpp bdp cap_cmim w=8.1u l=8.1u m=2
-XCip sp outp cap_cmim w=8.1u l=8.1u m=6
-XMtsum_p tpp vdd sp 0 sg13_lv_nmos w=0.3u l=0.13u
-XMtpk_p tpp 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-XMscm_pn bsp vdd vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMscm_pp bsp 0 vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMdrp_pn bdp vdd refp 0 sg13_lv_nmos w=0.5u l=0.13u
-XMdrp_pp bdp 0 refp vdd sg13_lv_pmos w=1u l=0.13u
-XMclr_sp sp 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-Cw_sp sp 0 5f
-Cw_tpp tpp 0 5f
-Cw_bsp bsp 0 5f
-Cw_bdp bdp 0 5f
-
-* minus side
-XCsn tpn bsn cap_cmim w=8.1u l=8.1u m=7
-XCdn tpn bdn cap_cmim w=8.1u l=8.1u m=2
-XCin sn outn cap_cmim w=8.1u l=8.1u m=6
-XMtsum_n tpn vdd sn 0 sg13_lv_nmos w=0.3u l=0.13u
-XMtpk_n tpn 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-XMscm_nn bsn vdd vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMscm_np bsn 0 vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMdrn_nn bdn vdd refn 0 sg13_lv_nmos w=0.5u l=0.13u
-XMdrn_np bdn 0 refn vdd sg13_lv_pmos w=1u l=0.13u
-XMclr_sn sn 0 vcmi 0 sg13_lv_nmos w=0.3u l=0.13u
-Cw_sn sn 0 5f
-Cw_tpn tpn 0 5f
-Cw_bsn bsn 0 5f
-Cw_bdn bdn 0 5f
-
-* output load in phase 2: clear switches, the comparator's input pair and wire
-XMclr_opn outp 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
-XMclr_opp outp vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-XMclr_onn outn 0 vcm 0 sg13_lv_nmos w=1u l=0.13u
-XMclr_onp outn vdd vcm vdd sg13_lv_pmos w=2u l=0.13u
-XMcomp_p cmp_d outp cmp_s 0 sg13_lv_nmos w=4u l=0.5u ng=2
-XMcomp_n cmp_d outn cmp_s 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Vcmp_d cmp_d 0 {vdd}
-Vcmp_s cmp_s 0 0
-Cw_outp outp 0 30f
-Cw_outn outn 0 30f
+* output load in phase 2: the comparator with its strobe low, and wire
+Xcomp vdd 0 outp outn lo lo bs bsb comparator
+Cw_outp outp 0 15f
+Cw_outn outn 0 15f
 
 * DC operating point only: the summing nodes are servoed to V_CMI plus or minus half the output
 * difference, and the CMFB node to its balance value, each through an inductor. At 100 Hz and above
@@ -83,7 +48,7 @@ Ldc_p dm_p sp 1G
 Edm_n dm_n 0 vol='v(vcmi) - (v(outp) - v(outn)) / 2'
 Ldc_n dm_n sn 1G
 Ecm cm_dc 0 vol='v(vcmi) + (v(outp) + v(outn)) / 2 - v(vcm)'
-Ldc_cm cm_dc xota.cm 1G
+Ldc_cm cm_dc xint2.xota.cm 1G
 
 .options method=gear reltol=1e-4
 .control

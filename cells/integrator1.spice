@@ -1,9 +1,11 @@
 * integrator1: first integrator, Cs1 = Cdac1 = 1.445 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
 .subckt integrator1 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4
++ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 SP SN GP GN
 
 * amplifier
-Xota VDD VSS sn sp OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
+* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN. The level above
+* joins each pair with one short strap, and the loop benches break the loop there.
+Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
 
 * sampling capacitors, one unit each
 XCsp tpp bsp cap_cmim w=31u l=31u $ 1.445 pF, kT/C and trim step
@@ -14,26 +16,26 @@ XCdp tpp bdp cap_cmim w=31u l=31u $ same unit as Cs1
 XCdn tpn bdn cap_cmim w=31u l=31u $ same unit as Cs1
 
 * integrating capacitors, seven units a side
-XCip1 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip2 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip3 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip4 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip5 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip6 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip7 sp OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin1 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin2 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin3 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin4 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin5 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin6 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin7 sn OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip1 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip2 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip3 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip4 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip5 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip6 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip7 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin1 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin2 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin3 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin4 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin5 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin6 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCin7 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
 
 * top-plate switches, NMOS at V_CMI
 XMtpk_p tpp P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
 XMtpk_n tpn P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
-XMtsum_p tpp P2A sp VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
-XMtsum_n tpn P2A sn VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMtsum_p tpp P2A SP VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMtsum_n tpn P2A SN VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
 
 * input sampling, bottom plates
 XMinp_n bsp P1 INP VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
@@ -60,8 +62,8 @@ XMdrn_nn bdn DP REFN VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_col
 XMdrn_np bdn DPB REFN VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 
 * clear: summing nodes to V_CMI, outputs to VCM
-XMclr_sp sp RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
-XMclr_sn sn RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMclr_sp SP RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMclr_sn SN RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
 XMclr_opn OUTP RST VCM VSS sg13_lv_nmos w=1u l=0.13u $ holds output against nA
 XMclr_opp OUTP RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u $ holds output against nA
 XMclr_onn OUTN RST VCM VSS sg13_lv_nmos w=1u l=0.13u $ holds output against nA
@@ -169,8 +171,8 @@ XCtn4_14 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
 XCtn4_15 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
 
 * wire loads
-Cw_sp sp VSS 10f
-Cw_sn sn VSS 10f
+Cw_sp SP VSS 10f
+Cw_sn SN VSS 10f
 Cw_tpp tpp VSS 15f
 Cw_tpn tpn VSS 15f
 Cw_bsp bsp VSS 15f

@@ -1,9 +1,11 @@
 * integrator2: second integrator scaled by 1/3, Cs2 = 700 fF, Cdac2 = 200 fF, Ci2 = 600 fF
 .subckt integrator2 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ DP DPB DN DNB RST RSTB
++ DP DPB DN DNB RST RSTB SP SN GP GN
 
 * amplifier
-Xota VDD VSS sn sp OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
+* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN. The level above
+* joins each pair with one short strap, and the loop benches break the loop there.
+Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
 
 * sampling capacitors, 7 units of 100 fF a side
 XCsp1 tpp bsp cap_cmim w=8.1u l=8.1u $ 100 fF unit, 7 for Cs2
@@ -28,24 +30,24 @@ XCdn1 tpn bdn cap_cmim w=8.1u l=8.1u $ 100 fF unit, 2 for Cdac2
 XCdn2 tpn bdn cap_cmim w=8.1u l=8.1u $ 100 fF unit, 2 for Cdac2
 
 * integrating capacitors, 6 units a side
-XCip1 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCip2 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCip3 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCip4 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCip5 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCip6 sp OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin1 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin2 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin3 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin4 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin5 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
-XCin6 sn OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip1 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip2 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip3 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip4 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip5 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCip6 SP OUTP cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin1 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin2 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin3 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin4 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin5 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
+XCin6 SN OUTN cap_cmim w=8.1u l=8.1u $ 100 fF unit, 6 for Ci2
 
 * top-plate switches, NMOS at V_CMI
 XMtpk_p tpp P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
 XMtpk_n tpn P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
-XMtsum_p tpp P2A sp VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
-XMtsum_n tpn P2A sn VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMtsum_p tpp P2A SP VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMtsum_n tpn P2A SN VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
 
 * input sampling, bottom plates
 XMinp_n bsp P1 INP VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
@@ -72,16 +74,16 @@ XMdrn_nn bdn DP REFN VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_col
 XMdrn_np bdn DPB REFN VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 
 * clear: summing nodes to V_CMI, outputs to VCM
-XMclr_sp sp RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
-XMclr_sn sn RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMclr_sp SP RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMclr_sn SN RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
 XMclr_opn OUTP RST VCM VSS sg13_lv_nmos w=1u l=0.13u $ holds output against nA
 XMclr_opp OUTP RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u $ holds output against nA
 XMclr_onn OUTN RST VCM VSS sg13_lv_nmos w=1u l=0.13u $ holds output against nA
 XMclr_onp OUTN RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u $ holds output against nA
 
 * wire loads
-Cw_sp sp VSS 5f
-Cw_sn sn VSS 5f
+Cw_sp SP VSS 5f
+Cw_sn SN VSS 5f
 Cw_tpp tpp VSS 5f
 Cw_tpn tpn VSS 5f
 Cw_bsp bsp VSS 5f
