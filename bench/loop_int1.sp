@@ -27,7 +27,7 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 
 Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref lo hi lo hi hi lo hi lo
-+ hi lo lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n integrator1
++ hi lo lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n cm cm integrator1
 
 * loop broken between the summing nodes and the OTA's gates: the summing node returns, the gate
 * is driven
@@ -50,7 +50,7 @@ Ldc_p dm_p sp 1G
 Edm_n dm_n 0 vol='v(vcmi) - (v(outp) - v(outn)) / 2'
 Ldc_n dm_n sn 1G
 Ecm cm_dc 0 vol='v(vcmi) + (v(outp) + v(outn)) / 2 - v(vcm)'
-Ldc_cm cm_dc xint1.xota.cm 1G
+Ldc_cm cm_dc cm 1G
 
 .options method=gear reltol=1e-4
 .control

@@ -1,11 +1,12 @@
 * integrator1: first integrator, Cs1 = Cdac1 = 1.445 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
 .subckt integrator1 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 SP SN GP GN
++ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 SP SN GP GN CMS CMG
 
 * amplifier
-* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN. The level above
-* joins each pair with one short strap, and the loop benches break the loop there.
-Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
+* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN, and so are the CMFB's
+* sensed node CMS and the gate CMG of its pair. The level above joins each pair with one short strap,
+* and the loop benches break the loops there.
+Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
 
 * sampling capacitors, one unit each
 XCsp tpp bsp cap_cmim w=31u l=31u $ 1.445 pF, kT/C and trim step

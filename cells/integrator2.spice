@@ -1,11 +1,12 @@
 * integrator2: second integrator scaled by 1/3, Cs2 = 700 fF, Cdac2 = 200 fF, Ci2 = 600 fF
 .subckt integrator2 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ DP DPB DN DNB RST RSTB SP SN GP GN
++ DP DPB DN DNB RST RSTB SP SN GP GN CMS CMG
 
 * amplifier
-* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN. The level above
-* joins each pair with one short strap, and the loop benches break the loop there.
-Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST ota
+* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN, and so are the CMFB's
+* sensed node CMS and the gate CMG of its pair. The level above joins each pair with one short strap,
+* and the loop benches break the loops there.
+Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
 
 * sampling capacitors, 7 units of 100 fF a side
 XCsp1 tpp bsp cap_cmim w=8.1u l=8.1u $ 100 fF unit, 7 for Cs2

@@ -1,5 +1,5 @@
 * ota: PMOS-input two-stage Miller amplifier, floating class-AB output, SC CMFB
-.subckt ota VDD VSS INP INN OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST
+.subckt ota VDD VSS INP INN OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG
 
 * reference mirror
 XMref IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ reference unit
@@ -16,7 +16,7 @@ XM2a ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker are
 XM2b ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
 
 * common-mode feedback pair
-XMa VSS cm cmtail VDD sg13_lv_pmos w=4u l=2u ng=1 $ takes half at balance
+XMa VSS CMG cmtail VDD sg13_lv_pmos w=4u l=2u ng=1 $ takes half at balance
 XMb1 ga1 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
 XMb2 ga2 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
 
@@ -50,25 +50,27 @@ XRz2 OUTN z2 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
 XCc2 z2 ga2 cap_cmim w=36u l=36u $ 2 pF, 100 degrees
 
 * switched-capacitor CMFB
+* The sensed node CMS and the gate CMG of the CMFB pair are pins, joined by the level above, so
+* that a bench can break the common-mode loop there.
 * The refresh capacitors join the outputs in phase 2, so the comparator strobe at the start of
 * phase 1 sees no charge-sharing step on the second integrator's outputs.
-XCs1 OUTP cm cap_cmim w=8u l=8u $ 100 fF sense
-XCs2 OUTN cm cap_cmim w=8u l=8u $ 100 fF sense
+XCs1 OUTP CMS cap_cmim w=8u l=8u $ 100 fF sense
+XCs2 OUTN CMS cap_cmim w=8u l=8u $ 100 fF sense
 XCr1 ra1 rb1 cap_cmim w=5.6u l=5.6u $ 50 fF refresh
 XCr2 ra2 rb2 cap_cmim w=5.6u l=5.6u $ 50 fF refresh
 XSa1n OUTP P2 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSa1p OUTP P2B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
-XSb1 cm P2 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSb1 CMS P2 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSc1n VCM P1 ra1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSc1p VCM P1B ra1 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
 XSd1 VCMI P1 rb1 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSa2n OUTN P2 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSa2p OUTN P2B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
-XSb2 cm P2 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XSb2 CMS P2 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSc2n VCM P1 ra2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSc2p VCM P1B ra2 VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum switch
 XSd2 VCMI P1 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
-XSrst cm RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ CMFB node to V_CMI
+XSrst CMS RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ CMFB node to V_CMI
 
 * reset: output stage held at its quiescent point
 XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
@@ -80,5 +82,5 @@ Cw_ga1 ga1 VSS 3f
 Cw_ga2 ga2 VSS 3f
 Cw_gb1 gb1 VSS 3f
 Cw_gb2 gb2 VSS 3f
-Cw_cm cm VSS 3f
+Cw_cm CMS VSS 3f
 .ends ota
