@@ -170,20 +170,6 @@ XCtn4_12 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
 XCtn4_13 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
 XCtn4_14 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
 XCtn4_15 tpn btn4 cap_cmim w=1.15u l=1.15u $ unit, above MIM.f area
-
-* wire loads
-Cw_sp SP VSS 10f
-Cw_sn SN VSS 10f
-Cw_tpp tpp VSS 15f
-Cw_tpn tpn VSS 15f
-Cw_bsp bsp VSS 15f
-Cw_bsn bsn VSS 15f
-Cw_bdp bdp VSS 15f
-Cw_bdn bdn VSS 15f
-Cw_outp OUTP VSS 20f
-Cw_outn OUTN VSS 20f
-Cw_trefn trefn VSS 10f
-Cw_trefp trefp VSS 10f
 .ends integrator1
 
 * one trim bottom plate: to its driver when set, to VCM when idle

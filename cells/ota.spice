@@ -75,12 +75,4 @@ XSrst CMS RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ CMFB node to V_CMI
 * reset: output stage held at its quiescent point
 XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
 XSga2 ga2 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
-
-* wire loads
-Cw_tail tail VSS 5f
-Cw_ga1 ga1 VSS 3f
-Cw_ga2 ga2 VSS 3f
-Cw_gb1 gb1 VSS 3f
-Cw_gb2 gb2 VSS 3f
-Cw_cm CMS VSS 3f
 .ends ota
