@@ -248,3 +248,23 @@ For about 65 ns after phase 2 begins, v1 jumps to 0.31 V differential while the 
 Cdac1 reaches Ci1, and then settles to the loop state. The loop check reads v1 as the loop state,
 at the end of each phase 2, where the record at typical stays within +/-0.143 V like the ideal
 loop. The second integrator's headroom is checked at every point of the windows.
+
+Loop benches on hand-built networks
+-----------------------------------
+The loop benches first copied the phase-2 network by hand around a bare OTA, because the loop has
+to be broken at the OTA's gates and those sat inside integrator1. An extracted first integrator
+would then never have entered the phase-margin rows. The OTA's gates (GP, GN) and the summing
+nodes (SP, SN) are now separate pins of each integrator, and so are the CMFB's sensed node (CMS)
+and the gate of its pair (CMG). The modulator joins each pair with one net, as the top-level
+layout will with one short strap beside the pins, and the loop benches put their break source
+there. The cells' own switches, capacitors and trim array now load the loop, and the figures at
+typical did not move: 97.6 deg for the first integrator and 102.9 deg for the second (hand runs
+of loop_int1 and loop_int2, schematic). The trim bench at typical gave the same five offsets as
+in the CI run of 1b2c545 after the change (hand run, schematic).
+
+Wire loads of the drawn block
+-----------------------------
+The schematic of integrator1 and of its OTA carried estimated wire capacitors. They are gone,
+because LVS refuses ideal elements and the extraction of the drawn block now gives the real
+wiring. The second integrator shares the OTA's netlist, so it lost the OTA's 20 fF of internal
+wire estimates as well and keeps its own on its outer nodes.
