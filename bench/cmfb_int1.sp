@@ -1,0 +1,58 @@
+* cmfb_int1: common-mode loop of the first integrator's OTA through its switched-capacitor CMFB, in phase 2 and in phase 1
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/integrator1.spice
+.param phase=0
+.include loop_fixture.spi
+.include int2_input.spi
+
+* bias; the other OTA's reference is a PMOS diode
+Xbias vdd 0 iref iref_other vcmi bias
+XMother iref_other iref_other vdd vdd sg13_lv_pmos w=2u l=2u
+
+* differential loop closed, trim code 0
+Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2b lo hi lo hi lo lo lo lo lo sp sn sp sn cms cmg integrator1
+
+* loop broken between the CMFB's sensed node and the gate of its pair, by a voltage and then by a current
+Vbreak cmg cms dc 0 ac 1
+Iinject 0 cms dc 0 ac 0
+
+* output load: the second integrator's input branches, and wire
+Xnext_p outp vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
+Xnext_n outn vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
+Cw_outp outp 0 20f
+Cw_outn outn 0 20f
+
+.options method=gear reltol=1e-4
+.control
+* phase 2, sense and refresh capacitors joined
+op
+ac dec 20 100 100meg
+let returned = v(cms)
+let driven = v(cmg)
+wrdata phase2_voltage.dat returned driven
+alter vbreak acmag=0
+alter iinject acmag=1
+ac dec 20 100 100meg
+let current = -i(vbreak)
+wrdata phase2_current.dat current
+
+* phase 1, refresh capacitors away
+alter vphase dc=1
+alter vbreak acmag=1
+alter iinject acmag=0
+ac dec 20 100 100meg
+let returned = v(cms)
+let driven = v(cmg)
+wrdata phase1_voltage.dat returned driven
+alter vbreak acmag=0
+alter iinject acmag=1
+ac dec 20 100 100meg
+let current = -i(vbreak)
+wrdata phase1_current.dat current
+.endc
+.end

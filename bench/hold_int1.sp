@@ -1,0 +1,48 @@
+* hold_int1: differential loop gain of the first integrator in its phase-1 (hold) network, on the cell itself
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/bias.spice
+.include ../cells/ota.spice
+.include ../cells/integrator1.spice
+.param phase=1
+.include loop_fixture.spi
+.include int2_input.spi
+
+* bias; the other OTA's reference is a PMOS diode
+Xbias vdd 0 iref iref_other vcmi bias
+XMother iref_other iref_other vdd vdd sg13_lv_pmos w=2u l=2u
+
+* phase 1, trim code 0: the summing node sees Ci1 and the OTA's gate alone
+Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2b lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n cms cms integrator1
+
+* loop broken between the summing nodes and the OTA's gates, by a voltage and then by a current
+Vbreak_n gate_n sn dc 0 ac 0.5
+Vbreak_p gate_p sp dc 0 ac -0.5
+Iinject_n 0 sn dc 0 ac 0
+Iinject_p sp 0 dc 0 ac 0
+
+* output load: the second integrator's input branches, sampling in phase 1, and wire
+Xnext_p outp vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
+Xnext_n outn vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
+Cw_outp outp 0 20f
+Cw_outn outn 0 20f
+
+.options method=gear reltol=1e-4
+.control
+op
+ac dec 20 100 100meg
+let returned = v(sn) - v(sp)
+let driven = v(gate_n) - v(gate_p)
+wrdata hold_voltage.dat returned driven
+
+alter vbreak_n acmag=0
+alter vbreak_p acmag=0
+alter iinject_n acmag=0.5
+alter iinject_p acmag=0.5
+ac dec 20 100 100meg
+let current = i(vbreak_p) - i(vbreak_n)
+wrdata hold_current.dat current
+.endc
+.end
