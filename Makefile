@@ -1,12 +1,16 @@
 CONFIG := signoff/rufsigmadelta.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 
-.PHONY: all setup sim test unit signoff clean
+.PHONY: all setup sim test unit signoff clean layout crossings
 
-all:
+all: layout
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }
 	for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
+
+layout:
+	$(PYTHON_EXE) layout/integrator1.py build/gds/integrator1.gds
 
 setup:
 	bash tools/setup.sh
@@ -21,6 +25,21 @@ signoff: all
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: unit signoff
+
+# each block's shortest bench at the crossed corners, outside CI; logs in build/crossings
+crossings:
+	$(SIGNOFF) validate crossings/crossings.toml
+	mkdir -p build/crossings
+	status=0; \
+	for bench in startup clockgen comparator loop_int1 hold_int1 cmfb_int1 loop_int2 hold_int2 cmfb_int2; do \
+	  for corner in slow_cold fast_hot_low_supply slow_mos_fast_rc fast_mos_slow_rc; do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    { date -u '+%Y-%m-%d %H:%M UTC'; echo "$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner"; } > $$log; \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner >> $$log 2>&1 || status=1; \
+	    grep -h "^row " $$log || { echo "$$bench $$corner: no row judged, see $$log"; status=1; }; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,7 +7,10 @@ XMtail tail IREF VDD VDD sg13_lv_pmos w=6u l=2u ng=3 $ 3 units, 150 nA a side
 XMcmt cmtail IREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ 2 units, CMFB range
 XMip1 gb1 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
 XMip2 gb2 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
-XMstn vbnab IREF VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ half unit, NMOS stack
+* The half unit for the NMOS stack is two whole units in series. A 1 um wide device gave 0.53 to
+* 0.59 of a unit over the corners, and the first-stage sinks then outran the CMFB range at ff, -40 C.
+XMstn vbnab IREF stn_mid VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, lower of two in series
+XMstn2 stn_mid IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, upper of two in series
 
 * input pair
 XM1a ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
