@@ -5,66 +5,44 @@
 .include ../cells/bias.spice
 .include ../cells/ota.spice
 .include ../cells/integrator1.spice
+.param phase=0
+.include loop_fixture.spi
+.include int2_input.spi
 
-.param vdd=1.2
-
-* supply, bias and bench references; the other OTA's reference is a PMOS diode
-Vdd vdd 0 {vdd}
+* bias; the other OTA's reference is a PMOS diode
 Xbias vdd 0 iref iref_other vcmi bias
 XMother iref_other iref_other vdd vdd sg13_lv_pmos w=2u l=2u
-Vrefp refp_source 0 0.8
-Rrefp refp_source refp 200
-Crefp refp 0 100n
-Vrefn refn_source 0 0.3
-Rrefn refn_source refn 200
-Crefn refn 0 100n
-Vvcm vcm_source 0 0.55
-Rvcm vcm_source vcm 200
-Cvcm vcm 0 100n
 
-* phase 2 held, y = +1, trim code 0, reset off
-Vhi hi 0 {vdd}
-Vlo lo 0 0
+* phase 2, y = +1, trim code 0: Cs1, Cdac1 and the idle trim array join the summing node
+Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref p1 p1b p1 p1b p2 p2b p2 p2b
++ p2 p2b lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n cms cms integrator1
 
-Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref lo hi lo hi hi lo hi lo
-+ hi lo lo hi lo hi lo lo lo lo lo sp sn gate_p gate_n cm cm integrator1
-
-* loop broken between the summing nodes and the OTA's gates: the summing node returns, the gate
-* is driven
+* loop broken between the summing nodes and the OTA's gates, by a voltage and then by a current
 Vbreak_n gate_n sn dc 0 ac 0.5
 Vbreak_p gate_p sp dc 0 ac -0.5
+Iinject_n 0 sn dc 0 ac 0
+Iinject_p sp 0 dc 0 ac 0
 
-* output load in phase 2: the second integrator's open input switches and wire
-XMnext_pn outp lo vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMnext_pp outp hi vcm vdd sg13_lv_pmos w=1u l=0.13u
-XMnext_nn outn lo vcm 0 sg13_lv_nmos w=0.5u l=0.13u
-XMnext_np outn hi vcm vdd sg13_lv_pmos w=1u l=0.13u
+* output load: the second integrator's input branches, switched to VCM in phase 2, and wire
+Xnext_p outp vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
+Xnext_n outn vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
 Cw_outp outp 0 20f
 Cw_outn outn 0 20f
-
-* DC operating point only: the summing nodes are servoed to V_CMI plus or minus half the output
-* difference, and the CMFB node to its balance value, each through an inductor. At 100 Hz and above
-* the inductors are open, and the loop is that of the circuit.
-Edm_p dm_p 0 vol='v(vcmi) + (v(outp) - v(outn)) / 2'
-Ldc_p dm_p sp 1G
-Edm_n dm_n 0 vol='v(vcmi) - (v(outp) - v(outn)) / 2'
-Ldc_n dm_n sn 1G
-Ecm cm_dc 0 vol='v(vcmi) + (v(outp) + v(outn)) / 2 - v(vcm)'
-Ldc_cm cm_dc cm 1G
 
 .options method=gear reltol=1e-4
 .control
 op
 ac dec 20 100 100meg
-let ret = v(sn) - v(sp)
-let drive = v(gate_n) - v(gate_p)
-let loop = -ret / drive
-let loop_db = db(loop)
-let loop_deg = 180 / pi * cph(loop)
-meas ac gain_100hz_db find loop_db at=100
-meas ac ugf_hz when loop_db=0
-meas ac phase_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + phase_deg
-print pm_deg
+let returned = v(sn) - v(sp)
+let driven = v(gate_n) - v(gate_p)
+wrdata loop_voltage.dat returned driven
+
+alter vbreak_n acmag=0
+alter vbreak_p acmag=0
+alter iinject_n acmag=0.5
+alter iinject_p acmag=0.5
+ac dec 20 100 100meg
+let current = i(vbreak_p) - i(vbreak_n)
+wrdata loop_current.dat current
 .endc
 .end

@@ -1,4 +1,4 @@
-* integrator1: first integrator, Cs1 = Cdac1 = 1.445 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
+* integrator1: first integrator, Cs1 = Cdac1 = 1.91 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
 .subckt integrator1 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
 + DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 SP SN GP GN CMS CMG
 
@@ -9,28 +9,28 @@
 Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
 
 * sampling capacitors, one unit each
-XCsp tpp bsp cap_cmim w=31u l=31u $ 1.445 pF, kT/C and trim step
-XCsn tpn bsn cap_cmim w=31u l=31u $ 1.445 pF, kT/C and trim step
+XCsp tpp bsp cap_cmim w=35.6u l=35.6u $ 1.91 pF, one drawn trim unit a 0.75 mV step
+XCsn tpn bsn cap_cmim w=35.6u l=35.6u $ 1.91 pF, one drawn trim unit a 0.75 mV step
 
 * DAC capacitors, one unit each
-XCdp tpp bdp cap_cmim w=31u l=31u $ same unit as Cs1
-XCdn tpn bdn cap_cmim w=31u l=31u $ same unit as Cs1
+XCdp tpp bdp cap_cmim w=35.6u l=35.6u $ same unit as Cs1
+XCdn tpn bdn cap_cmim w=35.6u l=35.6u $ same unit as Cs1
 
 * integrating capacitors, seven units a side
-XCip1 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip2 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip3 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip4 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip5 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip6 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCip7 SP OUTP cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin1 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin2 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin3 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin4 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin5 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin6 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
-XCin7 SN OUTN cap_cmim w=31u l=31u $ unit of Ci1 = 7 Cs1
+XCip1 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip2 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip3 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip4 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip5 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip6 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCip7 SP OUTP cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin1 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin2 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin3 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin4 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin5 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin6 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
+XCin7 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
 
 * top-plate switches, NMOS at V_CMI
 XMtpk_p tpp P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI

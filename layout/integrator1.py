@@ -105,7 +105,7 @@ TRIM_DRIVE = {"p": ["trefn"] * 4 + ["trefp"], "n": ["trefp"] * 4 + ["trefn"]}
 
 RZ = (0.5, 400.0, 9)  # rppd w, l, bends
 # capacitors: top plate, bottom plate, w = l (um)
-UNIT = 31.0
+UNIT = 35.6
 OTA_CAPS = [("z1", "ga1", 36.0), ("z2", "ga2", 36.0), ("OUTP", "CMS", 8.0), ("OUTN", "CMS", 8.0),
             ("ra1", "rb1", 5.6), ("ra2", "rb2", 5.6)]
 TRIM_UNIT = 1.15
