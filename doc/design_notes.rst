@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first transistor cut, with its cause and the fix
-that is now in the netlists. Every figure comes from a schematic simulation: a hand run of the
-block's bench or of a cut-down deck while designing, unless the entry names the signoff run.
+Each entry is a failure met while designing, with its cause and the fix that is now in the
+netlists or the layout. Every figure comes from a schematic simulation, a hand run of the block's
+bench or of a cut-down deck while designing, unless the entry says extracted or names the signoff
+run.
 
 OTA output railed at typical
 ----------------------------
@@ -210,22 +211,31 @@ of 13.
 First OTA at ff and -40 C
 -------------------------
 The offset bench sweeps each process corner to -40 C and 105 C. At ff and -40 C the first OTA's
-outputs sit at VDD with its first-stage outputs near 0.24 V, so its output NMOS are off, and the
-offset reads 1.35 mV with no mismatch (0.03 mV at ss and -40 C). The CMFB pair delivers about
-half its current at typical and has too little range against the mirror errors there. Under
-mismatch the same point stops the transient: a diagnostic run of a stopped sample listed a
-runaway in the second OTA's reset clamp at a tried step of 1.8 ns, inside the step guard. This is
-open: the CMFB range and the first-stage current balance need another pass.
+outputs sat at VDD with its first-stage outputs near 0.22 V, and the offset read 1.35 mV with no
+mismatch; two of ten mismatch samples stopped there in the CI run of 1b2c545. Operating points of
+the loop bench's network showed the cause. The half reference unit that sets the NMOS stack was a
+single 1 um wide device, and it delivered 0.53 to 0.59 of a unit over the corners because the
+narrow device runs strong. The first-stage sinks copy it six times, so they pulled 5 % to 19 %
+more than the sources could supply, and the CMFB pair already sat at 80 % of its range at
+typical. Single devices of other lengths gave 0.49 to 0.55 and moved the balance from one end of
+the CMFB range to the other. The half unit is now two whole units in series, which gives 0.492 to
+0.507 over the corners, and the CMFB pair sits at 0.46 to 0.54 of its range. In hand runs of the
+offset bench on the schematic, the nominal ff offset fell to 0.03 mV, and all ten fast_hot samples
+ran through at 0.165 mV to 0.517 mV. The class-AB quiescent current at typical fell from 323 nA to
+275 nA a side.
 
 Input common mode after reset
 -----------------------------
-At slow_cold the OTA1 input common mode leaves V_CMI by 177 mV at the first phase 2 after RST_N is
-released (signoff run in CI) and is still 22 mV away at the end of that period. It falls by about a
-fifth a period, as each phase 1 parks the Cs1 and Cdac1 top plates at V_CMI again, and is still 2
-mV away after 24 periods. We take the cause to be the output clamp. Reset holds the outputs at VCM,
-which is not exactly the output common mode that the switched-capacitor CMFB settles to, so the
-output common mode steps at release and Ci1 carries the step to the summing nodes. No run has
-tested this yet, and the row reset_common_mode stays open.
+At slow_cold the reset bench read 177.1 mV (CI run of 1b2c545). We took the cause to be the output
+clamp to VCM in reset, and a run with the outputs saved showed that it is only a small part. The
+output common mode stepped by 19 mV at release, the CMFB balance error at ss and -40 C, and left
+15 mV at the end of the first phase 2. The larger effect is a spike about 0.16 us into every
+phase 2, with or without a reset. The output that must rise is pulled up hard by its PMOS device,
+while the one that must fall is pulled down slowly by the long output NMOS, so both outputs sit
+high for about 200 ns and Ci1 carries that to the summing nodes, which are back within 2.5 mV
+after 1 us. After the reference fix above, the release step is 7.5 mV and the spike is 132.9 mV
+in steady state on the schematic (hand runs). The row stays open. It needs a class-AB output
+that pulls down as hard as it pulls up, or a faster common-mode path.
 
 Transient run twice
 -------------------
@@ -268,3 +278,25 @@ The schematic of integrator1 and of its OTA carried estimated wire capacitors. T
 because LVS refuses ideal elements and the extraction of the drawn block now gives the real
 wiring. The second integrator shares the OTA's netlist, so it lost the OTA's 20 fF of internal
 wire estimates as well and keeps its own on its outer nodes.
+
+Loop gain from one injection
+----------------------------
+The loop benches first injected a voltage at the break alone. That reads the loop gain correctly
+only where the driven side does not load the break, and the gates of the 80 um2 input pair do.
+The benches now run a second sweep that injects a current at the same break, and bench/margin.py
+combines the two after Middlebrook. On the schematic at typical the first integrator's phase-2
+margin went from 94.5 deg by the voltage alone to 91.6 deg, and the second integrator's from 101.8
+deg to 92.4 deg (hand runs). A unit test loads a known loop at 1.5 times its impedance, where the
+voltage alone never crosses unity.
+
+Trim unit on the drawn block
+----------------------------
+On the extracted first integrator the trim step read 0.975 mV near code 0 and 1.017 mV over the
+span, 36 % above 0.75 mV, where the schematic gave 0.749 mV (hand runs of the trim bench). Each
+1.15 um unit carries about 0.8 fF of top-to-bottom-plate wiring on top of its 2.17 fF, because the
+TopMetal1 top plate must be at least 1.64 um wide and overhangs the Metal5 border that every MIM
+needs. Separate top-plate squares would only bring it to about 20 % above. We kept the layout and
+sized Cs1 to the drawn unit instead: Cs1, Cdac1 and the Ci1 unit are now 35.6 um squares
+(1.91 pF), so the extracted step reads 0.741 mV near code 0 and 0.773 mV over the span (hand run
+of the trim bench, extracted, typical). The ratios of the loop are unchanged, and the larger Cs1
+lowers kT/C noise.

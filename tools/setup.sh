@@ -11,6 +11,7 @@ if ((${#apt_packages[@]})); then
     DEBIAN_FRONTEND=noninteractive apt-get install -y "${apt_packages[@]}"
 fi
 python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
+python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet klayout
 
 if ! command -v signoff >/dev/null; then
     echo "setup: the sign-off command 'signoff' is not on PATH; it comes with the machine and can't be installed here" >&2
@@ -22,3 +23,4 @@ if [ ! -f "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech/ngspice/models/cornerM
 fi
 ngspice --version | head -n 2 | tail -n 1
 python3 -c "import numpy; print('numpy', numpy.__version__)"
+python3 -c "import klayout; print('klayout', klayout.__version__)"

@@ -119,13 +119,15 @@ circuits themselves are safe at the simulator's own steps.
 ## Running it
 
 The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 kit under
-`PDK_ROOT`, GNU make and Python 3 with numpy. Only a `signoff` run whose last line is
+`PDK_ROOT`, GNU make and Python 3 with numpy and the klayout module. Only a `signoff` run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in
 `signoff/pending`.
 
 ```
 make setup sim     # install what is missing, then run the modulator at typical: gain and power
 make setup test    # install what is missing, then the unit tests and a whole sign-off run of each configuration
+make layout        # draw the first integrator into build/gds/integrator1.gds
+make crossings     # each block's shortest bench at four crossed corners, outside CI
 ```
 
 `make setup` stops with a clear message where the kit or `signoff` is missing. CI runs
@@ -137,7 +139,9 @@ make setup test    # install what is missing, then the unit tests and a whole si
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
 | bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py) and the run statistics (bench/runstats.py) |
-| signoff/ | sign-off configuration, the copies of the locked limits, and the list of open items |
-| tests/ | unit tests of the project's own measurement code; tests/cases/ holds their input writers |
-| doc/ | design review, design notes |
+| layout/ | the first integrator's layout script (klayout.db) and the script that draws its picture |
+| signoff/ | sign-off configurations of the modulator and of the drawn first integrator, the copies of the locked limits, and the list of open items |
+| crossings/ | configuration of the crossed corners, run by `make crossings` |
+| tests/ | unit tests of the project's own measurement code; tests/cases/ holds their input writers, tests/faults/ the planted faults |
+| doc/ | design review, design notes, crossed corners, layout picture |
 | tools/ | setup script |
