@@ -70,18 +70,18 @@ limits as the sign-off rows, and it takes about five minutes.
 Results
 -------
 
-Every figure below comes from the schematic, with the cells of commit f82c3b5 and the OTA's
-NMOS-stack reference made of two units in series. The runs are those of ``make crossings`` on
-2026-12-22 from 21:10 to 21:14 UTC, and each line names its own command and start time. The
-phase margins of hold_int1, hold_int2, cmfb_int1 and cmfb_int2 are taken from the loop gain
-that the voltage and the current injection give together at the break. loop_int1 and loop_int2
-use the voltage injection alone.
+Every figure below comes from the schematic, with the cells of commit 44ac2a1, where Cs1 is
+1.91 pF. The crossed configuration simulates the first integrator from its schematic, not from
+its extraction. The runs are those of ``make crossings`` on 2026-12-22 from 22:24 to 22:29 UTC,
+and each line names its own command and start time. Every phase margin is taken from the loop
+gain that the voltage and the current injection give together at the break.
 
 No block stopped working and no row was missed at any crossing. The least slack is in the clock
 generator with slow transistors and fast passives, where the shortest RC delay line leaves a
 non-overlap of 23 ns against the 20 ns row and an advance of 9 ns against 5 ns. At the same
 crossing V_CMI reads 282.8 mV, 17 mV inside the top of its window. The first integrator's
-common-mode loop has its least margin in phase 1 at slow_cold (82.0 deg).
+phase-2 margin is least at slow_cold (77.0 deg), and its common-mode loop has its least margin
+in phase 1 at slow_cold (83.2 deg).
 
 The long benches (modulator, offset, trim, reset) were not run at the crossings, nor was any
 mismatch sample or the extracted first integrator. Crossings at 1.32 V were not run.
@@ -99,19 +99,19 @@ Bias
    * - slow_cold
      - bias_startup 7.39177 us; bias_settled 5.72385e-05 %; vcmi_window 256.071 mV
      - met (at most 200); met (at least -5, at most 5); met (at least 200, at most 300)
-     - ``signoff sim crossings/crossings.toml startup --corner slow_cold``, 2026-12-22 21:10 UTC
+     - ``signoff sim crossings/crossings.toml startup --corner slow_cold``, 2026-12-22 22:24 UTC
    * - fast_hot_low_supply
      - bias_startup 6.33547 us; bias_settled -0.00013662 %; vcmi_window 229.563 mV
      - met (at most 200); met (at least -5, at most 5); met (at least 200, at most 300)
-     - ``signoff sim crossings/crossings.toml startup --corner fast_hot_low_supply``, 2026-12-22 21:10 UTC
+     - ``signoff sim crossings/crossings.toml startup --corner fast_hot_low_supply``, 2026-12-22 22:24 UTC
    * - slow_mos_fast_rc
      - bias_startup 6.76058 us; bias_settled -0.000355556 %; vcmi_window 282.765 mV
      - met (at most 200); met (at least -5, at most 5); met (at least 200, at most 300)
-     - ``signoff sim crossings/crossings.toml startup --corner slow_mos_fast_rc``, 2026-12-22 21:10 UTC
+     - ``signoff sim crossings/crossings.toml startup --corner slow_mos_fast_rc``, 2026-12-22 22:24 UTC
    * - fast_mos_slow_rc
      - bias_startup 5.25261 us; bias_settled -5.55139e-05 %; vcmi_window 216.87 mV
      - met (at most 200); met (at least -5, at most 5); met (at least 200, at most 300)
-     - ``signoff sim crossings/crossings.toml startup --corner fast_mos_slow_rc``, 2026-12-22 21:10 UTC
+     - ``signoff sim crossings/crossings.toml startup --corner fast_mos_slow_rc``, 2026-12-22 22:24 UTC
 
 Clock generator
 ~~~~~~~~~~~~~~~
@@ -126,19 +126,19 @@ Clock generator
    * - slow_cold
      - clock_nonoverlap 33 ns; clock_advance 14 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner slow_cold``, 2026-12-22 21:11 UTC
+     - ``signoff sim crossings/crossings.toml clockgen --corner slow_cold``, 2026-12-22 22:24 UTC
    * - fast_hot_low_supply
      - clock_nonoverlap 25 ns; clock_advance 10 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner fast_hot_low_supply``, 2026-12-22 21:11 UTC
+     - ``signoff sim crossings/crossings.toml clockgen --corner fast_hot_low_supply``, 2026-12-22 22:24 UTC
    * - slow_mos_fast_rc
      - clock_nonoverlap 23 ns; clock_advance 9 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner slow_mos_fast_rc``, 2026-12-22 21:11 UTC
+     - ``signoff sim crossings/crossings.toml clockgen --corner slow_mos_fast_rc``, 2026-12-22 22:25 UTC
    * - fast_mos_slow_rc
      - clock_nonoverlap 35 ns; clock_advance 15 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner fast_mos_slow_rc``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml clockgen --corner fast_mos_slow_rc``, 2026-12-22 22:25 UTC
 
 Comparator
 ~~~~~~~~~~
@@ -153,19 +153,19 @@ Comparator
    * - slow_cold
      - comparator_errors 0; comparator_decision 82.67358 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner slow_cold``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml comparator --corner slow_cold``, 2026-12-22 22:25 UTC
    * - fast_hot_low_supply
      - comparator_errors 0; comparator_decision 71.1888 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner fast_hot_low_supply``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml comparator --corner fast_hot_low_supply``, 2026-12-22 22:26 UTC
    * - slow_mos_fast_rc
      - comparator_errors 0; comparator_decision 77.73562 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner slow_mos_fast_rc``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml comparator --corner slow_mos_fast_rc``, 2026-12-22 22:26 UTC
    * - fast_mos_slow_rc
      - comparator_errors 0; comparator_decision 65.73368 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner fast_mos_slow_rc``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml comparator --corner fast_mos_slow_rc``, 2026-12-22 22:26 UTC
 
 First integrator
 ~~~~~~~~~~~~~~~~
@@ -178,53 +178,53 @@ First integrator
      - Result
      - Run
    * - slow_cold
-     - phase_margin_int1 97.19053 deg
+     - phase_margin_int1 77.035 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int1 --corner slow_cold``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml loop_int1 --corner slow_cold``, 2026-12-22 22:26 UTC
    * - fast_hot_low_supply
-     - phase_margin_int1 94.16563 deg
+     - phase_margin_int1 86.138 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int1 --corner fast_hot_low_supply``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml loop_int1 --corner fast_hot_low_supply``, 2026-12-22 22:26 UTC
    * - slow_mos_fast_rc
-     - phase_margin_int1 92.1341 deg
+     - phase_margin_int1 79.026 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int1 --corner slow_mos_fast_rc``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml loop_int1 --corner slow_mos_fast_rc``, 2026-12-22 22:26 UTC
    * - fast_mos_slow_rc
-     - phase_margin_int1 96.74445 deg
+     - phase_margin_int1 89.601 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int1 --corner fast_mos_slow_rc``, 2026-12-22 21:12 UTC
+     - ``signoff sim crossings/crossings.toml loop_int1 --corner fast_mos_slow_rc``, 2026-12-22 22:26 UTC
    * - slow_cold
-     - phase_margin_hold_int1 101.062 deg
+     - phase_margin_hold_int1 101.155 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int1 --corner slow_cold``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml hold_int1 --corner slow_cold``, 2026-12-22 22:26 UTC
    * - fast_hot_low_supply
-     - phase_margin_hold_int1 104.322 deg
+     - phase_margin_hold_int1 104.329 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int1 --corner fast_hot_low_supply``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml hold_int1 --corner fast_hot_low_supply``, 2026-12-22 22:27 UTC
    * - slow_mos_fast_rc
-     - phase_margin_hold_int1 101.811 deg
+     - phase_margin_hold_int1 101.808 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int1 --corner slow_mos_fast_rc``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml hold_int1 --corner slow_mos_fast_rc``, 2026-12-22 22:27 UTC
    * - fast_mos_slow_rc
-     - phase_margin_hold_int1 109.135 deg
+     - phase_margin_hold_int1 109.192 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int1 --corner fast_mos_slow_rc``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml hold_int1 --corner fast_mos_slow_rc``, 2026-12-22 22:27 UTC
    * - slow_cold
-     - cm_phase_margin_int1 81.981 deg, worse of phase 2 (88.719 deg) and phase 1 (81.981 deg)
+     - cm_phase_margin_int1 83.205 deg, worse of phase 2 (87.579 deg) and phase 1 (83.205 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner slow_cold``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner slow_cold``, 2026-12-22 22:27 UTC
    * - fast_hot_low_supply
-     - cm_phase_margin_int1 84.541 deg, worse of phase 2 (90.359 deg) and phase 1 (84.541 deg)
+     - cm_phase_margin_int1 85.61 deg, worse of phase 2 (89.359 deg) and phase 1 (85.61 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner fast_hot_low_supply``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner fast_hot_low_supply``, 2026-12-22 22:27 UTC
    * - slow_mos_fast_rc
-     - cm_phase_margin_int1 83.649 deg, worse of phase 2 (89.959 deg) and phase 1 (83.649 deg)
+     - cm_phase_margin_int1 84.857 deg, worse of phase 2 (88.893 deg) and phase 1 (84.857 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner slow_mos_fast_rc``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner slow_mos_fast_rc``, 2026-12-22 22:28 UTC
    * - fast_mos_slow_rc
-     - cm_phase_margin_int1 85.172 deg, worse of phase 2 (91.111 deg) and phase 1 (85.172 deg)
+     - cm_phase_margin_int1 86.27 deg, worse of phase 2 (90.16 deg) and phase 1 (86.27 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner fast_mos_slow_rc``, 2026-12-22 21:13 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int1 --corner fast_mos_slow_rc``, 2026-12-22 22:28 UTC
 
 Second integrator
 ~~~~~~~~~~~~~~~~~
@@ -237,50 +237,50 @@ Second integrator
      - Result
      - Run
    * - slow_cold
-     - phase_margin_int2 98.43497 deg
+     - phase_margin_int2 93.165 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int2 --corner slow_cold``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml loop_int2 --corner slow_cold``, 2026-12-22 22:28 UTC
    * - fast_hot_low_supply
-     - phase_margin_int2 103.9396 deg
+     - phase_margin_int2 92.732 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int2 --corner fast_hot_low_supply``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml loop_int2 --corner fast_hot_low_supply``, 2026-12-22 22:28 UTC
    * - slow_mos_fast_rc
-     - phase_margin_int2 102.2195 deg
+     - phase_margin_int2 91.459 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int2 --corner slow_mos_fast_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml loop_int2 --corner slow_mos_fast_rc``, 2026-12-22 22:28 UTC
    * - fast_mos_slow_rc
-     - phase_margin_int2 101.5605 deg
+     - phase_margin_int2 93.033 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml loop_int2 --corner fast_mos_slow_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml loop_int2 --corner fast_mos_slow_rc``, 2026-12-22 22:28 UTC
    * - slow_cold
      - phase_margin_hold_int2 94.14 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int2 --corner slow_cold``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml hold_int2 --corner slow_cold``, 2026-12-22 22:28 UTC
    * - fast_hot_low_supply
      - phase_margin_hold_int2 96.316 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int2 --corner fast_hot_low_supply``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml hold_int2 --corner fast_hot_low_supply``, 2026-12-22 22:28 UTC
    * - slow_mos_fast_rc
      - phase_margin_hold_int2 94.137 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int2 --corner slow_mos_fast_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml hold_int2 --corner slow_mos_fast_rc``, 2026-12-22 22:28 UTC
    * - fast_mos_slow_rc
      - phase_margin_hold_int2 97.603 deg
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml hold_int2 --corner fast_mos_slow_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml hold_int2 --corner fast_mos_slow_rc``, 2026-12-22 22:28 UTC
    * - slow_cold
      - cm_phase_margin_int2 90.533 deg, worse of phase 2 (90.533 deg) and phase 1 (90.7 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner slow_cold``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner slow_cold``, 2026-12-22 22:29 UTC
    * - fast_hot_low_supply
      - cm_phase_margin_int2 91.366 deg, worse of phase 2 (91.366 deg) and phase 1 (91.437 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner fast_hot_low_supply``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner fast_hot_low_supply``, 2026-12-22 22:29 UTC
    * - slow_mos_fast_rc
      - cm_phase_margin_int2 90.694 deg, worse of phase 2 (90.694 deg) and phase 1 (90.828 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner slow_mos_fast_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner slow_mos_fast_rc``, 2026-12-22 22:29 UTC
    * - fast_mos_slow_rc
      - cm_phase_margin_int2 91.488 deg, worse of phase 2 (91.488 deg) and phase 1 (91.586 deg)
      - met (at least 55)
-     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner fast_mos_slow_rc``, 2026-12-22 21:14 UTC
+     - ``signoff sim crossings/crossings.toml cmfb_int2 --corner fast_mos_slow_rc``, 2026-12-22 22:29 UTC

@@ -234,7 +234,8 @@ phase 2, with or without a reset. The output that must rise is pulled up hard by
 while the one that must fall is pulled down slowly by the long output NMOS, so both outputs sit
 high for about 200 ns and Ci1 carries that to the summing nodes, which are back within 2.5 mV
 after 1 us. After the reference fix above, the release step is 7.5 mV and the spike is 132.9 mV
-in steady state on the schematic (hand runs). The row stays open. It needs a class-AB output
+in steady state on the schematic (hand runs). With the extracted first integrator and Cs1 of
+1.91 pF the row reads 93.8 mV (CI run of 44ac2a1). The row stays open. It needs a class-AB output
 that pulls down as hard as it pulls up, or a faster common-mode path.
 
 Transient run twice
@@ -300,3 +301,11 @@ sized Cs1 to the drawn unit instead: Cs1, Cdac1 and the Ci1 unit are now 35.6 um
 (1.91 pF), so the extracted step reads 0.741 mV near code 0 and 0.773 mV over the span (hand run
 of the trim bench, extracted, typical). The ratios of the loop are unchanged, and the larger Cs1
 lowers kT/C noise.
+
+Block area
+----------
+The drawn first integrator is 632.2 um by 216.4 um, 0.137 mm2, against the 0.04 mm2 that the plan
+budgets for its core. The capacitor arrays take less than half of it. Every transistor sits in one
+632 um row, and every net has its own Metal3 track in an 84-track channel with a VSS shield between
+neighbours. Folding the transistor row under the arrays and sharing shields would bring it near the
+budget, and has not been tried. The area is no row of the specification.

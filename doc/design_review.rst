@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone.
 The table keeps each finding with its failing case, severity, the fix that the design carries, and
-the test or run that covers it now. A second review of the plan added R10 and R11, and the review
-of the first cut added R12 to R16. Figures name the run that made them, and 'the CI run' is `bash
-.ci/run` on a fresh clone of commit 1b2c545; every figure here comes from a schematic simulation.
+the test or run that covers it now. A second review of the plan added R10 and R11, the review of
+the first cut added R12 to R16, and the extraction of the drawn first integrator added R17.
+Figures name the run that made them, and each says whether it comes from a schematic or from the
+extracted first integrator. 'The CI run of 44ac2a1' is `bash .ci/run` on a fresh clone of that
+commit, in which every bench that holds the first integrator simulated its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -22,19 +24,19 @@ of the first cut added R12 to R16. Figures name the run that made them, and 'the
      - high
      - Trim top plates sit on the switched top-plate node of Cdac1 (V_CMI in phase 1, summing node in phase 2), shared with Cs1.
      - bench trim at typical: codes -16, -1, 0, +1, +15.
-     - Held: offsets -11.960, -0.732, +0.019, +0.765 and +11.249 mV, monotonic, 0.7486 mV a step (0.18 % from 0.75 mV), schematic, CI run of 1b2c545.
+     - Held: offsets -12.238, -0.665, +0.142, +0.817 and +11.712 mV, monotonic, 0.741 mV a step near code 0 (3.0 % from 0.75 mV), first integrator extracted, CI run of 44ac2a1.
    * - R2
      - Two's complement code on an array whose bits all add.
      - high
      - The 16-unit takes the other reference, weight -16.
      - The same trim sweep.
-     - Held: the span from -16 to +15 is 23.21 mV, 31 steps of 0.7487 mV, schematic, CI run of 1b2c545.
+     - Held: the span from -16 to +15 is 23.95 mV, 31 steps of 0.773 mV, first integrator extracted, CI run of 44ac2a1.
    * - R3
      - CI CPU time several times over budget.
      - high
      - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 3 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: in the CI run of 1b2c545, on a host 2.5 to 3 times slower than that of the run of 78b0ec9, the modulator bench took 2903 s, 2898 s, 3048 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 751 s to 1142 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 80.5 minutes on 8 cores (36.5 minutes for 78b0ec9). See README.
+     - Open: in the CI run of 44ac2a1 the modulator bench took 1508 s, 1520 s and 1445 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 456 s to 554 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.3 minutes on 8 cores (80.5 minutes for 1b2c545 on a slower host). See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
@@ -51,20 +53,20 @@ of the first cut added R12 to R16. Figures name the run that made them, and 'the
      - The minimum MIM unit breaks MIM.f.
      - medium
      - Unit 1.15 um square (1.32 um2, 2.17 fF).
-     - KLayout DRC of the drawn first integrator (not drawn yet).
-     - Belongs to the layout, not built yet. The schematic uses the 1.15 um unit.
+     - KLayout DRC of the drawn first integrator, in signoff/integrator1.toml.
+     - Held: zero errors in the kit's deck on the drawn block, with every trim unit a 1.15 um square, CI run of 44ac2a1.
    * - R7
      - A reset across Ci moves the OTA input common mode to the output's.
      - medium
      - Reset ties the summing nodes to V_CMI and the outputs to VCM, holds phase 1, and clamps each OTA first-stage output to its replica so that the output stage does not fight the clear switches.
      - bench reset at slow_cold: OTA1 input common mode within 10 mV of V_CMI over 24 periods after a 2 ms reset.
-     - Open: the reset bench now runs through at slow_cold and reads 177.1 mV in the CI run, 22 mV of it still at the end of the first period after release (design notes, "Input common mode after reset").
+     - Open: the reset bench runs through at slow_cold and reads 93.8 mV in the CI run of 44ac2a1 (177.1 mV in that of 1b2c545). A run with the outputs saved showed that the clamp leaves only a few millivolts at release since the OTA's reference fix, and that most of the figure is a spike at the start of every phase 2 from the first OTA's output stage (design notes, "Input common mode after reset").
    * - R8
      - The port table gave the input pins twice the -6 dBFS level.
      - medium
      - VCM +/- 0.125 V on each pin.
      - bench/gain.py refuses a record whose INP - INN is not +/-250 mV within 2 mV; tests/test_gain.py covers it.
-     - Held: the CI run read +/-250.014 mV, +/-249.989 mV and +/-250.008 mV at typical, slow_cold and fast_hot.
+     - Held: the CI run of 44ac2a1 read +249.902/-250.172 mV, +249.910/-250.046 mV and +249.843/-250.194 mV at typical, slow_cold and fast_hot.
    * - R9
      - The gain estimate needs the exact bit window.
      - medium
@@ -75,44 +77,50 @@ of the first cut added R12 to R16. Figures name the run that made them, and 'the
      - Trim polarity opposite to its natural reading: code +1 acted as -0.75 mV, so a controller written for +0.75 mV runs away.
      - high
      - The units of weight 1 to 8 take REFN on the plus side and REFP on the minus side, so code +1 adds +0.75 mV; the controller's bench model must take the signed step from the trim bench.
-     - bench trim: step_mv is +0.749 mV in the signoff run, and trim_step would read 200 % for a reversed sign.
+     - bench trim: step_mv is +0.741 mV in the CI run of 44ac2a1, and trim_step would read 200 % for a reversed sign.
      - Held at typical; the controller rule is in its signoff/pending entry.
    * - R11
      - The start-up bench passes a bias that never starts, because its final value comes from its own record.
      - high
      - The final value comes from a separate operating point of the running bias, and t90 is printed only when the current at the end of the record lies within 5 % of it.
      - bench startup, rows bias_startup and bias_settled at every corner.
-     - Held: the record ends within 0.0002 % of the operating point at every corner. A scratch copy without the start-up device printed t90_us = failed at slow_cold.
+     - Held: the record ends within 0.0002 % of the operating point at every corner (schematic, CI run of 44ac2a1). A scratch copy without the start-up device printed t90_us = failed at slow_cold.
    * - R12
      - Long transients stop with a NaN from a regenerative node: a Newton iterate ran to 1e7 V or more within a 5 ns to 30 ns step across a comparator decision, and the kit's PSP models return NaN there.
      - high
      - The StrongARM, the SR latch and every flip-flop are slowed by long devices and MIM loads on their state nodes. The long benches keep the step under 2 ns for 200 ns after each CLK rising edge with a breakpoint source.
      - bench modulator at every corner, bench reset at slow_cold, bench offset over its mismatch samples, all on the stock ngspice.
-     - Held for the modulator at every corner and for the reset bench in the CI run. Open for the offset bench at fast_hot, where two of ten samples stopped at ff and -40 C, with the first OTA's outputs at VDD (design notes, "First OTA at ff and -40 C"). The comparator decides in 70.9 ns, 82.7 ns and 69.3 ns.
+     - Held in the CI run of 44ac2a1: the modulator ran all its periods at every corner, the reset bench ran through at slow_cold, and all ten offset samples ran at every corner, each with the first integrator extracted. The fast_hot samples that stopped in the CI run of 1b2c545 were mended by the OTA's reference fix (design notes, "First OTA at ff and -40 C"). The comparator decides in 70.9 ns, 82.7 ns and 69.3 ns.
    * - R13
      - The loop can misbehave while the gain reads right: BS fell with the end of the strobe, the DAC applied the wrong level and the second integrator sat at its rails, while the gain read 0.994.
      - high
      - bench/loopcheck.py reads the modulator record: v1 at the end of each phase 2, the second integrator's outputs against both rails, the bit density of each window, the DAC level that each first-integrator step shows against the bit on BS, and every CLKS period.
      - Rows loop_v1_swing, loop_v2_headroom, loop_density, loop_dac and loop_clks_period at every corner; tests/test_loopcheck.py (ideal loop, a rail, a lost CLKS edge, a swapped bit, an inverted BS, missing and garbled records).
-     - Held in the CI run: v1 at most 0.178 V, v2 at least 0.373 V from a rail, density within 0.0078, no DAC step against BS, no CLKS period off.
+     - Held in the CI run of 44ac2a1: v1 at most 0.177 V, v2 at least 0.338 V from a rail, density within 0.0079, no DAC step against BS, no CLKS period off.
    * - R14
      - Power netted out current pushed into a bench source.
      - medium
      - The supply's power plus, for REFP, REFN and VCM, the magnitude of each pin's average current times its voltage. The bench prints I(VDD) and each pin's current.
      - bench modulator, row power.
-     - Held: 3.305 uW at typical in the CI run, with VDD at 2.748 uA, REFP 7.03 nA, REFN -6.81 nA and VCM -0.49 nA.
+     - Held: 3.126 uW at typical in the CI run of 44ac2a1, with VDD at 2.595 uA, REFP 10.23 nA, REFN -10.54 nA and VCM 0.65 nA.
    * - R15
      - The loop benches rebuild the phase-2 network by hand, so an extracted first integrator would never enter the phase-margin rows.
      - medium
-     - The loop benches are to instantiate integrator1 and integrator2 with their phases held by bench sources.
-     - phase_margin_int1 and phase_margin_int2.
-     - Open: the loop benches still rebuild the network. This goes with the drawn first integrator.
+     - The OTA's gates and the summing nodes are separate pins of each integrator, and so are the CMFB's sensed node and the gate of its pair; the level above joins each pair. The loop benches instantiate integrator1 and integrator2 with their phases held by bench sources and break the loops at those pins, by a voltage and then by a current injection (design notes, "Loop benches on hand-built networks" and "Loop gain from one injection").
+     - phase_margin_int1 and phase_margin_int2, the project's hold-phase and common-mode rows, and phase_margin_int1 in signoff/integrator1.toml.
+     - Held: phase_margin_int1 reads 74.4, 79.7 and 72.8 deg on the extracted block (typical, slow_cold, fast_hot), CI run of 44ac2a1.
    * - R16
      - Each alterparam and reset reloaded the netlist and the kit's models, about 16 s of CPU a point.
      - medium
      - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
      - cpu_s and time_points of every long bench, recorded in the README.
-     - Held for the reloads: the offset bench loads its netlist once a sample. Its CPU is still over budget (R3).
+     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of 44ac2a1 took 42.3 minutes on 8 cores, within the 45 minutes, but the long benches are still over their CPU budget (R3).
+   * - R17
+     - The drawn trim unit is larger than its MIM: each 1.15 um unit carries about 0.8 fF of top-plate wiring, so the step read 0.975 mV near code 0 and 1.017 mV over the span on the extracted block.
+     - high
+     - Cs1, Cdac1 and the Ci1 unit are 35.6 um squares (1.91 pF), so that one drawn unit is a 0.75 mV step (design notes, "Trim unit on the drawn block").
+     - bench trim on the extracted first integrator, rows trim_step and trim_monotonic.
+     - Held: 0.741 mV near code 0 and 0.773 mV over the span, 3.0 % from 0.75 mV, first integrator extracted, CI run of 44ac2a1.
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead

@@ -45,34 +45,41 @@ fixed charge into the first integrator every period.
 
 ## Results
 
-Every figure below comes from a schematic simulation in the CI run of `bash .ci/run` on a fresh
-clone of commit 1b2c545, whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN. Each
-bench ran at the three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss,
-1.08 V, -40 C, res and cap wcs; fast_hot: ff, 1.32 V, 105 C, res and cap bcs). Nothing is drawn
-yet, so no figure comes from an extracted layout. Rows that are not met yet are listed in
-`signoff/pending` with their reasons.
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 44ac2a1,
+whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
+signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the three corners of the
+specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot:
+ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout
+in every bench that holds it (1740 wiring capacitors and the drawn devices), and every other block
+from its schematic. signoff prints these rows as "on the schematic" because the other blocks are
+schematics. Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99985 | 0.99996 | 0.99978 | modulator | met |
-| power | at most 5 uW, typical | 3.305 uW | 1.858 uW | 6.220 uW | modulator | met (typical only) |
-| phase_margin_int1 | at least 55 deg | 97.6 | 99.7 | 98.7 | loop_int1 | met |
-| phase_margin_int2 | at least 55 deg | 102.8 | 99.4 | 105.5 | loop_int2 | met |
+| gain_typical, gain | 0.98 to 1.02 | 0.99950 | 0.99978 | 0.99945 | modulator | met |
+| power | at most 5 uW, typical | 3.126 uW | 1.808 uW | 5.766 uW | modulator | met (typical only) |
+| phase_margin_int1 | at least 55 deg | 74.4 | 79.7 | 72.8 | loop_int1 | met |
+| phase_margin_int2 | at least 55 deg | 92.4 | 93.2 | 93.1 | loop_int2 | met |
 | bias_startup | at most 200 us | 6.04 | 7.39 | 5.00 | startup | met |
-| offset_trimmed, 10 samples | at most 1.0 mV | 0.12 to 0.45 | 0.18 to 0.43 | 0.15 to 7.56 in 8 samples, 2 stopped | offset | open at fast_hot |
-| offset_untrimmed, 10 samples | reported | -3.64 to +3.06 | -3.44 to +2.80 | -3.97 to +3.82 in 8 samples | offset | stretch |
-| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.178 | 0.143 | 0.144 | modulator | met |
-| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.403 | 0.381 | 0.373 | modulator | met |
-| loop: bit density error (project row) | at most 0.03 | 0.000014 | 0.000011 | 0.0078 | modulator | met |
+| offset_trimmed, 10 samples | at most 1.0 mV | 0.09 to 0.44 | 0.08 to 0.52 | 0.08 to 0.46 | offset | met |
+| offset_untrimmed, 10 samples | reported | -3.25 to +3.25 | -3.26 to +3.29 | -3.27 to +3.25 | offset | stretch |
+| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.143 | 0.177 | 0.144 | modulator | met |
+| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.397 | 0.338 | 0.424 | modulator | met |
+| loop: bit density error (project row) | at most 0.03 | 0.0079 | 0.0079 | 0.0002 | modulator | met |
 | loop: DAC steps against BS (project row) | 0 | 0 | 0 | 0 | modulator | met |
 | loop: CLKS period error (project row) | at most 1 % | 0 | 0 | 0 | modulator | met |
-| trim step against 0.75 mV (project row) | at most 10 % | 0.7486 mV, 0.18 % | | | trim | met |
-| trim transfer, monotonic (project row) | rising with the code | -11.960, -0.732, +0.019, +0.765, +11.249 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
-| reset common mode, OTA1 input (project row) | at most 10 mV | | 177.1 mV | | reset | open |
+| hold-phase margin, first and second integrator (project rows) | at least 55 deg | 85.2, 96.0 | 87.5, 94.1 | 80.0, 97.1 | hold_int1, hold_int2 | met |
+| common-mode loop margin, first and second integrator (project rows) | at least 55 deg | 75.0, 91.1 | 73.2, 90.5 | 75.7, 91.7 | cmfb_int1, cmfb_int2 | met |
+| trim step against 0.75 mV (project row) | at most 10 % | 0.741 mV near code 0, 0.773 mV over the span, 3.0 % | | | trim | met |
+| trim transfer, monotonic (project row) | rising with the code | -12.238, -0.665, +0.142, +0.817, +11.712 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
+| reset common mode, OTA1 input (project row) | at most 10 mV | | 93.8 mV | | reset | open |
 | bias settled, V_CMI window (project rows) | +/-5 %, 200 mV to 300 mV | 0.0002 %, 250.6 mV | 0.0001 %, 256.1 mV | -0.0002 %, 230.3 mV | startup | met |
 | clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 33, 14 ns | 26, 10 ns | clockgen | met |
 | clock reset: phase 1 held, ends first after release (project row) | 1 | 1 | 1 | 1 | clockgen | met |
 | comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 70.9 ns | 0, 82.7 ns | 0, 69.3 ns | comparator | met |
+
+The planted bias start-up fault (the start-up capacitor taken to VDD) was caught by bias_startup
+in the same run, and the planted layout fault by LVS.
 
 The modulator bench shows that the loop works, not only that it ran. bench/loopcheck.py reads
 the same record as the gain calculation and compares it with the ideal loop: v1 at the end of
@@ -80,41 +87,61 @@ each phase 2 (the ideal loop reaches 0.18 V at +/-0.25 V), the second integrator
 against both rails at every point, the bit density of each counted window, the DAC level that
 each step of the first integrator shows against the bit on BS, and every CLKS period. The power
 figure adds the magnitude of each reference pin's current times its voltage to the supply's
-power. At typical VDD carries 2.748 uA, REFP 7.03 nA, REFN -6.81 nA and VCM -0.49 nA.
+power. At typical VDD carries 2.595 uA, REFP 10.23 nA, REFN -10.54 nA and VCM 0.65 nA.
 
-At fast_hot the offset bench sweeps the ff process to -40 C, where the first OTA loses its
-common-mode feedback and its outputs sit at VDD. There the offset reads 1.35 mV with no
-mismatch in a hand run of the same deck, and in the CI run three samples read 1.60 mV, 2.33 mV
-and 7.56 mV and two stopped with a time step too small at that point. After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 177 mV in the
-first phase 2. A hand run of the same deck shows 22 mV left at the end of that period, under
-10 mV after about four periods, and still 2 mV after 24. The design notes describe both.
+After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 94 mV. Most of
+it is a short spike at the start of every phase 2, when the first OTA's output stage pulls up
+harder than it pulls down (design notes, "Input common mode after reset"), so the row stays open.
 
-The loop benches hold the OTA in its phase-2 network with the bias block's real currents, and
-close the DC loop through inductors that are open above 100 Hz. The OTA's open-loop gain is about
-69 dB in the first integrator's network and 66 dB in the second's at 100 Hz (the loop gain
-printed by the benches, divided by the feedback factor).
+The loop benches hold each integrator in one phase with bench sources and break its loop at the
+pins that the level above joins: the OTA's gates for the differential loops, and the CMFB pair's
+gate for the common-mode loops. bench/margin.py takes the loop gain from a voltage and a current
+injection at the break. The operating points of the first integrator's loop benches converge only
+through ngspice's transient fallback on the extracted block, which signoff notes in the run.
+Crossed corners are run outside CI and recorded in doc/crossings.rst.
+
+### The drawn first integrator
+
+![integrator1 layout](doc/integrator1_layout.png)
+
+layout/integrator1.py draws integrator1 with the kit's PCells (picture drawn by
+layout/integrator1_png.py). The capacitor array holds Cs1, Cdac1 and the seven Ci1 units of each
+side in three rows of six 35.6 um units, integrating units interleaved and the sampling and DAC
+units in the middle row, inside a ring of dummy MIMs. The trim units of each side form a 4 by 8
+array on one top-plate sheet, with the bits placed point-symmetrically and a ring of dummies. The
+OTA's input pair is drawn in common centroid (ABBA) with a shorted dummy at each end, and every
+net runs on its own Metal3 track with a VSS shield beside it. signoff/integrator1.toml judges the
+block alone. In the CI run of 44ac2a1:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS | match |
+| extraction | 8024 fF of wiring capacitance |
+| phase_margin_int1, extracted | 74.4, 79.7, 72.8 deg (typical, slow_cold, fast_hot) |
+| planted layout fault (one Ci1 unit on the other side) | caught by LVS |
+| area | 632.2 um by 216.4 um, 0.137 mm2 |
 
 ### Run time
 
-The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above,
-on a host that ran every bench 2.5 to 3 times slower than the host of the CI run of 78b0ec9:
+The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above:
 
-| Bench | CPU a run | Time points a run | Runs | CPU in the run of 78b0ec9 |
-|---|---|---|---|---|
-| modulator | 2903 s, 2898 s, 3048 s (typical, slow_cold, fast_hot) | 182,589 to 190,223 | 3 | 1087 s, 1118 s, 1122 s |
-| offset | 751 s to 1142 s a sample | about 74,000 | 30 | 405 s to 476 s, 10 runs of 13 periods |
-| trim | 496 s | 39,676 | 1 | 189 s |
-| reset | 313 s | 32,821 | 1 | 159 s |
+| Bench | CPU a run | Time points a run | Runs |
+|---|---|---|---|
+| modulator | 1508 s, 1520 s, 1445 s (typical, slow_cold, fast_hot) | 184,573 to 188,716 | 3 |
+| offset | 456 s to 554 s a sample | 76,125 to 76,926 | 30 |
+| trim | 264 s | 41,456 | 1 |
+| reset | 212 s | 33,003 | 1 |
 
-The whole `bash .ci/run` took 80.5 minutes of wall time on 8 cores here, of which the
-sign-off's spec check took 4821 s; the run of 78b0ec9 took 36.5 minutes. The modulator bench
-costs 3 to 9 times the 6 CPU minutes a corner that were planned, and the offset bench 3 to 10
-times the 2 a sample, on the two hosts. The step guard in bench/sources.spi is most of the
-difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it triples the
-time points, but without it the kit's PSP models let Newton's iterate run away there and the
-transient stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a
-run that this one runs through (design notes, "Step guard cost"), so the cost stays until the
-circuits themselves are safe at the simulator's own steps.
+The whole `bash .ci/run` took 42.3 minutes of wall time on 8 cores, of which the sign-off's spec
+check of the modulator took 2512 s. The CI run of 1b2c545 took 80.5 minutes on a slower host, with
+every block from its schematic. The modulator bench still costs about 4 times the 6 CPU
+minutes a corner that were planned, and the offset bench 4 times the 2 a sample. The step guard in
+bench/sources.spi is most of the difference. It keeps every step under 2 ns for 200 ns after each
+CLK edge, and it triples the time points, but without it the kit's PSP models let Newton's
+iterate run away there and the transient stops (design notes, "Modulator transient stops"). Two
+lighter guards each stopped a run that this one runs through (design notes, "Step guard cost"),
+so the cost stays until the circuits themselves are safe at the simulator's own steps.
 
 ## Running it
 
