@@ -28,7 +28,7 @@ Rrst rst_source rst_n 1k
 Vy y_source 0 PULSE(0 {vdd} {5u+3*tclk+1u} 10n 10n {2*tclk-10n} {4*tclk})
 Ry y_source y 1k
 
-Xdut vdd 0 clk rst_n y p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb clks clockgen
+Xdut vdd 0 clk rst_n y p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb clks ch chb chn chbn clockgen
 
 * switch gates
 Cp1 p1 0 300f
@@ -43,6 +43,10 @@ Cdp dp 0 150f
 Cdpb dpb 0 150f
 Cdn dn 0 150f
 Cdnb dnb 0 150f
+Cch ch 0 100f
+Cchb chb 0 100f
+Cchn chn 0 100f
+Cchbn chbn 0 100f
 Crst rst 0 300f
 Crstb rstb 0 300f
 
@@ -51,7 +55,7 @@ Xclks_load clks_load clks vdd_load 0 sg13g2_inv_1
 Cclks clks 0 20f
 
 .control
-save p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb clks vdd vsupply#branch
+save p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb ch chb chn chbn rst rstb clks vdd vsupply#branch
 tran 2u 1400u
 rusage time tranpoints
 
@@ -175,6 +179,58 @@ repeat $&cycles
   let k = k + 1
 end
 
+* chopper: toggle j comes with CLK edge 2j + 3, as phase 1 starts, and turns the straight
+* switches on at odd j; each switch is on while its NMOS gate is high or its PMOS gate low
+let straight_n = v(ch)
+let straight_p = v(vdd) - v(chn)
+let crossed_n = v(chb)
+let crossed_p = v(vdd) - v(chbn)
+let chop_nonoverlap = 1
+let chop_delay = 0
+let j = 1
+repeat $&cycles
+  let clock_edge = 5u + (2*j + 3)*tclk
+  let count = floor((j + 1)/2)
+  let off_a = -1
+  let off_b = -1
+  let on_a = -1
+  let on_b = -1
+  if j - 2*floor(j/2) eq 1
+    meas tran off_a when crossed_n=$&half fall=$&count
+    meas tran off_b when crossed_p=$&half fall=$&count
+    meas tran on_a when straight_n=$&half rise=$&count
+    meas tran on_b when straight_p=$&half rise=$&count
+  else
+    meas tran off_a when straight_n=$&half fall=$&count
+    meas tran off_b when straight_p=$&half fall=$&count
+    meas tran on_a when crossed_n=$&half rise=$&count
+    meas tran on_b when crossed_p=$&half rise=$&count
+  end
+  if (off_a lt 0) or (off_b lt 0) or (on_a lt 0) or (on_b lt 0)
+    let missing = missing + 1
+  end
+  let chop_off = (off_a + off_b + abs(off_a - off_b))/2
+  let chop_on = (on_a + on_b - abs(on_a - on_b))/2
+  let chop_made = (on_a + on_b + abs(on_a - on_b))/2
+  if chop_on - chop_off lt chop_nonoverlap
+    let chop_nonoverlap = chop_on - chop_off
+  end
+  if chop_made - clock_edge gt chop_delay
+    let chop_delay = chop_made - clock_edge
+  end
+  if (chop_off lt clock_edge) or (chop_made gt clock_edge + 1u)
+    let misplaced = misplaced + 1
+  end
+  let j = j + 1
+end
+let ch_first = -1
+let ch_last = -1
+meas tran ch_first when v(ch)=$&half rise=1
+meas tran ch_last when v(ch)=$&half rise=10
+if (ch_first lt 0) or (ch_last lt 0)
+  let missing = missing + 1
+end
+
 * sample clock, one rising edge at the start of every cycle
 let clks_worst = 0
 let clks_first = -1
@@ -269,6 +325,29 @@ foreach name p2 p2b p2a p2ab dp dpb dn dnb
   end
 end
 
+* Reset leaves the chopper crossed, and the straight switches turn on first after release.
+let chop_reset_ok = 1
+foreach window 0 1359u
+  let straight_high = -1
+  let crossed_low = -1
+  if $window eq 0
+    meas tran straight_high max straight_n from=0 to=95u
+    meas tran crossed_low min crossed_n from=0 to=95u
+  else
+    meas tran straight_high max straight_n from=1359u to=1400u
+    meas tran crossed_low min crossed_n from=1359u to=1400u
+  end
+  if (straight_high lt -0.5) or (crossed_low lt -0.5)
+    let missing = missing + 1
+  end
+  if (straight_high gt low) or (crossed_low lt high)
+    let chop_reset_ok = 0
+  end
+end
+if (ch_first lt 5u + 5*tclk) or (ch_first gt 5u + 5*tclk + 1u)
+  let chop_reset_ok = 0
+end
+
 * RST follows the synchroniser out of reset at edge 3 and goes back at once
 let rst_release = -1
 let rst_assert = -1
@@ -299,6 +378,10 @@ if missing gt 0
   echo "misplaced_edges = failed"
   echo "idd_na = failed"
   echo "first_phase_ok = failed"
+  echo "chop_period_error_pct = failed"
+  echo "chop_nonoverlap_ns = failed"
+  echo "chop_delay_ns = failed"
+  echo "chop_reset_ok = failed"
 else
   let nonoverlap_ns = nonoverlap*1e9
   let advance_ns = advance*1e9
@@ -319,6 +402,13 @@ else
   print idd_na
   print idd_quiet_na
   print first_phase_ok
+  let chop_period_error_pct = abs((ch_last - ch_first)/9 - 4*tclk)/(4*tclk)*100
+  let chop_nonoverlap_ns = chop_nonoverlap*1e9
+  let chop_delay_ns = chop_delay*1e9
+  print chop_period_error_pct
+  print chop_nonoverlap_ns
+  print chop_delay_ns
+  print chop_reset_ok
 end
 .endc
 

@@ -15,7 +15,7 @@ XMother iref_other iref_other vdd vdd sg13_lv_pmos w=2u l=2u
 
 * differential loop closed, trim code 0
 Xint1 vdd 0 vcm vcm outp outn refp refn vcm vcmi iref p1 p1b p1 p1b p2 p2b p2 p2b
-+ p2 p2b lo hi lo hi lo lo lo lo lo sp sn sp sn cms cmg integrator1
++ p2 p2b lo hi lo hi lo lo lo lo lo ch chb chn chbn sp sn cp cn cp cn cms cmg integrator1
 
 * loop broken between the CMFB's sensed node and the gate of its pair, by a voltage and then by a current
 Vbreak cmg cms dc 0 ac 1

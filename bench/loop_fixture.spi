@@ -24,6 +24,13 @@ Ep2b p2b 0 vol='v(vdd) * v(phase)'
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
+* held chopper of the first integrator: v(chop) is 1 for straight and 0 for crossed
+Vchop chop 0 1
+Ech ch 0 vol='v(vdd) * v(chop)'
+Echn chn 0 vol='v(vdd) * (1 - v(chop))'
+Echb chb 0 vol='v(vdd) * (1 - v(chop))'
+Echbn chbn 0 vol='v(vdd) * v(chop)'
+
 * DC operating point only: the summing nodes are servoed to V_CMI plus or minus half the output
 * difference, and the CMFB sensed node to its balance value, each through an inductor. At 100 Hz
 * and above the inductors are open, and the loops are those of the circuit.

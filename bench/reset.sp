@@ -18,7 +18,7 @@
 .param switch_time=1
 .param stop_time={release + 24 * period}
 
-Bcm_error cm_error 0 v=(v(xdut.s1p) + v(xdut.s1n)) / 2 - v(xdut.vcmi)
+Bcm_error cm_error 0 v=(v(xdut.g1p) + v(xdut.g1n)) / 2 - v(xdut.vcmi)
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(cm_error) v(clks)

@@ -72,6 +72,7 @@ XMP2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 300 fF edge
 .ends
 
 .subckt clockgen VDD VSS CLK RST_N Y P1 P1B P1A P1AB P2 P2B P2A P2AB DP DPB DN DNB RST RSTB CLKS
++ CH CHB CHN CHBN
 
 * flip-flop clocks
 * The 10 kohm input resistor is needed. Without it the transient at slow_cold
@@ -122,6 +123,20 @@ Xdpb P2 Y DPB VDD VSS clockgen_drive_nand2
 Xdp DPB DP VDD VSS clockgen_drive_inv
 Xdn P2B Y DN VDD VSS clockgen_drive_nor2
 Xdnb DN DNB VDD VSS clockgen_drive_inv
+
+* chopper, toggling as phase 1 starts
+* The chop flip-flop is clocked by the divider's own edge, so it decides a few tens of
+* nanoseconds after the CLK edge that ends phase 2, inside the benches' step guard and after
+* the top-plate switches of phase 2 have opened. Reset leaves it cleared (CHB high).
+Xchop chop_n q_n q hold run chop chop_n VDD VSS clockgen_dff
+XRch chop chop_slow VSS rppd w=0.5u l=385u $ 200 kohm, break before make
+XCch chop_slow VSS cap_cmim w=8u l=8u $ 97 fF, break before make
+Xchd_n chop_slow chop_late_n VDD VSS clockgen_inv
+Xchd chop_late_n chop_late VDD VSS clockgen_inv
+Xch chop_n chop_late_n CH VDD VSS clockgen_drive_nor2
+Xchn CH CHN VDD VSS clockgen_drive_inv
+Xchb chop chop_late CHB VDD VSS clockgen_drive_nor2
+Xchbn CHB CHBN VDD VSS clockgen_drive_inv
 
 * wire estimates
 Cw_clk CLK VSS 20f

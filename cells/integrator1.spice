@@ -1,12 +1,30 @@
-* integrator1: first integrator, Cs1 = Cdac1 = 1.91 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
+* integrator1: first integrator, chopped OTA, Cs1 = Cdac1 = 1.91 pF, Ci1 = 7 Cs1, 5-bit trim on the Cdac1 top plate
 .subckt integrator1 VDD VSS INP INN OUTP OUTN REFP REFN VCM VCMI IREF P1 P1B P1A P1AB P2 P2B P2A P2AB
-+ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 SP SN GP GN CMS CMG
++ DP DPB DN DNB RST RSTB T0 T1 T2 T3 T4 CH CHB CHN CHBN SP SN CP CN GP GN CMS CMG
 
 * amplifier
-* The OTA's gates GP and GN are pins apart from the summing nodes SP and SN, and so are the CMFB's
-* sensed node CMS and the gate CMG of its pair. The level above joins each pair with one short strap,
-* and the loop benches break the loops there.
-Xota VDD VSS GN GP OUTP OUTN IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
+* The input chopper's outputs CP and CN are pins apart from the OTA's gates GP and GN, and so are the
+* CMFB's sensed node CMS and the gate CMG of its pair. The level above joins each pair with one
+* short strap, and the loop benches break the loops there.
+Xota VDD VSS GN GP oap oan IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
+
+* input chopper, NMOS at V_CMI
+* Straight while CH is high, crossed while CHB is high. Either way Ci1 runs from SP to OUTP, so the
+* loop keeps its sign, and the OTA's offset and flicker reach the charge balance at fs/2.
+XMci_pp SP CH CP VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, little injection
+XMci_np SN CHB CP VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, little injection
+XMci_nn SN CH CN VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, little injection
+XMci_pn SP CHB CN VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, little injection
+
+* output chopper, transmission gates at VCM
+XMco_ppn oap CH OUTP VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
+XMco_ppp oap CHN OUTP VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
+XMco_nnn oan CH OUTN VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
+XMco_nnp oan CHN OUTN VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
+XMco_pnn oap CHB OUTN VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
+XMco_pnp oap CHBN OUTN VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
+XMco_npn oan CHB OUTP VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
+XMco_npp oan CHBN OUTP VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
 
 * sampling capacitors, one unit each
 XCsp tpp bsp cap_cmim w=35.6u l=35.6u $ 1.91 pF, one drawn trim unit a 0.75 mV step

@@ -3,10 +3,12 @@
 
 Xbias VDD VSS ib1 ib2 vcmi bias
 
-Xclock VDD VSS CLK RST_N BS p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb CLKS clockgen
+Xclock VDD VSS CLK RST_N BS p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb CLKS
++ ch chb chn chbn clockgen
 
 Xint1 VDD VSS INP INN v1p v1n REFP REFN VCM vcmi ib1 p1 p1b p1a p1ab p2 p2b p2a p2ab
-+ dp dpb dn dnb rst rstb TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 s1p s1n s1p s1n c1 c1 integrator1
++ dp dpb dn dnb rst rstb TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ch chb chn chbn s1p s1n g1p g1n g1p g1n c1 c1
++ integrator1
 
 Xint2 VDD VSS v1p v1n v2p v2n REFP REFN VCM vcmi ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab
 + dp dpb dn dnb rst rstb s2p s2n s2p s2n c2 c2 integrator2
@@ -24,4 +26,6 @@ Cw_p1a p1a VSS 30f
 Cw_p2a p2a VSS 30f
 Cw_dp dp VSS 20f
 Cw_dn dn VSS 20f
+Cw_ch ch VSS 20f
+Cw_chb chb VSS 20f
 .ends modulator
