@@ -29,30 +29,26 @@ Cw_outn outn 0 20f
 
 .options method=gear reltol=1e-4
 .control
-* phase 2, sense and refresh capacitors joined
-op
-ac dec 20 100 100meg
-let returned = v(cms)
-let driven = v(cmg)
-wrdata phase2_voltage.dat returned driven
-alter vbreak acmag=0
-alter iinject acmag=1
-ac dec 20 100 100meg
-let current = -i(vbreak)
-wrdata phase2_current.dat current
-
-* phase 1, refresh capacitors away
-alter vphase dc=1
-alter vbreak acmag=1
-alter iinject acmag=0
-ac dec 20 100 100meg
-let returned = v(cms)
-let driven = v(cmg)
-wrdata phase1_voltage.dat returned driven
-alter vbreak acmag=0
-alter iinject acmag=1
-ac dec 20 100 100meg
-let current = -i(vbreak)
-wrdata phase1_current.dat current
+* phase 2 (sense and refresh capacitors joined) and phase 1 (refresh capacitors away), each with
+* the chopper straight (1) and crossed (0)
+foreach held 2 1
+  let level = 2 - $held
+  alter vphase dc=$&level
+  foreach state 1 0
+    alter vchop dc=$state
+    alter vbreak acmag=1
+    alter iinject acmag=0
+    op
+    ac dec 20 100 100meg
+    let returned = v(cms)
+    let driven = v(cmg)
+    wrdata phase$held{}_chop$state{}_voltage.dat returned driven
+    alter vbreak acmag=0
+    alter iinject acmag=1
+    ac dec 20 100 100meg
+    let current = -i(vbreak)
+    wrdata phase$held{}_chop$state{}_current.dat current
+  end
+end
 .endc
 .end

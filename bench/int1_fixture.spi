@@ -34,8 +34,12 @@ Xbias vdd 0 ib1 ib2 vcmi bias
 Xclock vdd 0 clk rst_n y p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb clks
 + ch chb chn chbn clockgen
 Xint1 vdd 0 inp inn v1p v1n refp refn vcm vcmi ib1 p1 p1b p1a p1ab p2 p2b p2a p2ab
-+ dp dpb dn dnb rst rstb trim0 trim1 trim2 trim3 trim4 ch chb chn chbn s1p s1n g1p g1n g1p g1n c1 c1
++ dp dpb dn dnb rst rstb trim0 trim1 trim2 trim3 trim4 ch chb chn chbn s1p s1n c1p c1n g1p g1n c1 c1
 + integrator1
+
+* straps from the input chopper to the OTA's gates, where a bench can put an offset
+Vgate_p g1p c1p 0
+Vgate_n g1n c1n 0
 Xint2 vdd 0 v1p v1n v2p v2n refp refn vcm vcmi ib2 p1 p1b p1a p1ab p2 p2b p2a p2ab
 + dp dpb dn dnb rst rstb s2p s2n s2p s2n c2 c2 integrator2
 

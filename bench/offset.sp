@@ -18,6 +18,8 @@
 * because a vector made after a run belongs to that run's plot and is gone after the next one.
 let step = 0.75e-3
 let period = 1 / 16384
+* Eight periods are four whole chop periods, so both readings see the chopper in the same state
+* and the OTA's own offset drops out of the count.
 let counted = 8
 let first = 3
 let final = first + counted
