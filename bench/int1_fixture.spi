@@ -1,7 +1,9 @@
 * First integrator with its bias, clocks, next stage and bench sources; the trim code is a parameter.
 .include sources.spi
 .param code=0
-.param release=100u
+* Release comes one sample period earlier than in the modulator bench, on the same CLK edge
+* parity, because the reset time costs as much CPU a microsecond as the counted periods.
+.param release={100u - period}
 * The benches read v1 up to the eleventh CLKS rise, 11.49 periods after release.
 .param stop_time={release + 11.75 * period}
 

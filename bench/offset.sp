@@ -40,7 +40,7 @@ let untrimmed_mv = 0
 let residual_mv = 0
 let trimmed_mv = 0
 * bench source timing, as the fixture sets it
-let release = 100e-6
+let release = 100e-6 - period
 let release_end = release + 10e-9
 let clk_delay = period / 8
 let clk_width = period / 4 - 10e-9
