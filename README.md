@@ -110,8 +110,13 @@ side in three rows of six 35.6 um units, integrating units interleaved and the s
 units in the middle row, inside a ring of dummy MIMs. The trim units of each side form a 4 by 8
 array on one top-plate sheet, with the bits placed point-symmetrically and a ring of dummies. The
 OTA's input pair is drawn in common centroid (ABBA) with a shorted dummy at each end, and every
-net runs on its own Metal3 track with a VSS shield beside it. signoff/integrator1.toml judges the
-block alone. In the CI run of 44ac2a1:
+net runs on its own Metal3 track with a VSS shield beside it. The script reads every device's type,
+terminals and size from cells/integrator1.spice and cells/ota.spice, and keeps only the placement
+by device name and the layout's own choices. The input chopper ends the NMOS switches beside the
+input pair, and the output chopper's transmission gates straddle the well edge beside the output
+devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
+stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
+signoff/integrator1.toml judges the block alone. In the CI run of 44ac2a1:
 
 | Check | Result |
 |---|---|
