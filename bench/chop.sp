@@ -18,7 +18,7 @@
 * chop periods.
 let period = 1 / 16384
 let counted = 8
-let first = 3
+let first = 2
 let final = first + counted
 let offsets = vector(2)
 let point = 0

@@ -21,7 +21,7 @@ let period = 1 / 16384
 * Eight periods are four whole chop periods, so both readings see the chopper in the same state
 * and the OTA's own offset drops out of the count.
 let counted = 8
-let first = 3
+let first = 2
 let final = first + counted
 let temps = vector(10)
 let supplies = vector(10)

@@ -17,7 +17,7 @@
 .control
 let period = 1 / 16384
 let counted = 8
-let first = 3
+let first = 2
 let final = first + counted
 let codes = vector(5)
 let codes[0] = -16

@@ -34,7 +34,7 @@ commit, in which every bench that holds the first integrator simulated its extra
    * - R3
      - CI CPU time several times over budget.
      - high
-     - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 3 periods to settle and 8 counted a point.
+     - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 2 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
      - Open: in the CI run of 44ac2a1 the modulator bench took 1508 s, 1520 s and 1445 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 456 s to 554 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.3 minutes on 8 cores (80.5 minutes for 1b2c545 on a slower host). See README.
    * - R4

@@ -11,11 +11,12 @@ carries a 5-bit offset trim on the first integrator's summing node.
               |    |   |                            |    |
   INP --+  +--v----v---v--+   v1   +--------------+ | +--v-------+
         +->| integrator1  |------->| integrator2  | | | clockgen |--> CLKS
-  INN --+  | Cs1 = Cdac1  |  Cs2   | k = 1/3      | | | /2, NOR  |
-           | Ci1 = 7 Cs1  |        | Ci2 = 600 fF | | | non-     |
- TRIM[4:0]>| trim array   |        +------+-------+ | | overlap  |
-           +------^-------+          v2   |         | +--^---+---+
-                  |                       v         |    |   | phases, DAC drive
+  INN --+  | OTA chopped  |  Cs2   | k = 1/3      | | | /2, NOR  |
+           | at fs/2      |        | Ci2 = 600 fF | | | non-     |
+           | Cs1 = Cdac1  |        +------+-------+ | | overlap, |
+           | Ci1 = 7 Cs1  |          v2   |         | | chop     |
+ TRIM[4:0]>| trim array   |<--------------|---------|-+--+---+---+
+           +------^-------+  CH, CHB      v         |    |   | phases, DAC drive
               +---+---+            +------------+   |    |   v
               | bias  |-- V_CMI -->| comparator |---+----+--> BS
               +-------+  IB1, IB2  | StrongARM  |  y
@@ -28,6 +29,15 @@ switched-capacitor common-mode feedback. Switches on capacitor bottom plates are
 the top plates switch at V_CMI (0.25 V, the OTA input common mode), and every capacitor is
 cap_cmim. The trim units hang on the switched top-plate node of Cdac1, so each set unit moves a
 fixed charge into the first integrator every period.
+
+The first OTA is chopped at fs/2, because its flicker noise alone would cost about 10 dB of the
+78 dB. An input chopper of four NMOS switches at V_CMI sits between the summing nodes and the OTA's
+gates, and an output chopper of four transmission gates between the OTA and OUTP, OUTN. Ci1 still
+runs from the summing node to its own output, so the loop keeps its sign in either state, and the
+OTA's offset and flicker reach the charge balance multiplied by +1, -1, +1, ... (a tone and noise
+near 8.192 kHz, which the decimator removes). CH and CHB come from a toggle flip-flop in the clock
+generator, clocked by the divider as phase 1 starts. They change once a sample period, break before
+make, while the summing nodes see only Ci1 and the OTA's gates, so a chop edge integrates nothing.
 
 ## Ports
 
