@@ -42,4 +42,8 @@ Ecm cm_dc 0 vol='v(vcmi) + (v(outp) + v(outn)) / 2 - v(vcm)'
 Ldc_cm cm_dc cms 1G
 
 * Started from zero, the operating point in phase 1 fails or takes a minute of source stepping.
+* At slow_cold every stepping method also failed while the bias core was left free, and ngspice
+* then took a transient operating point with the outputs near 0.12 V, so the start-up node and the
+* core's gates get hints too.
 .nodeset v(outp)=0.55 v(outn)=0.55 v(sp)=0.25 v(sn)=0.25 v(cms)=0.25
+.nodeset v(xbias.start)={vdd} v(xbias.pgate)={vdd - 0.45} v(xbias.cascode)={vdd - 0.5} v(xbias.ngate)=0.27
