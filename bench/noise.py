@@ -121,9 +121,21 @@ def check_operating_point(path):
             raise RecordError(f"{path}: {name} is {values[name] * 1e3:.1f} mV, the operating point is not the circuit's")
 
 
+def amplifier_gain(path):
+    """The OTA's gain from its gates to the integrator's outputs at the bottom of the sweep, in dB."""
+    table = read_table(path, 6)
+    if np.any(table[:, 3] != table[:, 0]) or table[0, 0] <= 0:
+        raise RecordError(f"{path}: the columns have different or no frequencies")
+    output, driven = complex(table[0, 1], table[0, 2]), complex(table[0, 4], table[0, 5])
+    if output == 0 or driven == 0:
+        raise RecordError(f"{path}: the gate drive moved nothing")
+    return 20 * math.log10(abs(output / driven))
+
+
 def state_figures(folder, state):
     check_operating_point(os.path.join(folder, f"op_{state}.txt"))
     unity = case_figures(folder, f"loop_{state}")[1]
+    low_gain = amplifier_gain(os.path.join(folder, f"gain_{state}.dat"))
     path_sum = os.path.join(folder, f"noise_sum_{state}.dat")
     frequency, density = read_density(path_sum)
     sigma = math.sqrt(variance(frequency, density, LOWEST_HZ, UNITY_MULTIPLE * unity))
@@ -134,7 +146,7 @@ def state_figures(folder, state):
         raise RecordError(f"{state}: the outputs are quieter than the summing nodes")
     # Cs1 and Cdac1 are the same drawn unit, so Cdac1 / Ci1 stands for Cs1 / Ci1.
     noise_gain = (ratio - 1) / dac_gain
-    return {"unity": unity, "sigma": sigma, "wide": wide, "noise_gain": noise_gain, "cs1": cdac}
+    return {"low_gain": low_gain, "unity": unity, "sigma": sigma, "wide": wide, "noise_gain": noise_gain, "cs1": cdac}
 
 
 def inband(sigma, noise_gain, cs1, kelvin):
@@ -157,7 +169,7 @@ def main():
 
     totals = {state: inband(f["sigma"], f["noise_gain"], f["cs1"], kelvin) for state, f in figures.items()}
     worst = max(totals, key=totals.get)
-    values = [totals[worst]] + [v for f in figures.values() for v in f.values()]
+    values = [totals[worst]] + [v for f in figures.values() for k, v in f.items() if k != "low_gain"]
     if not all(math.isfinite(value) and value > 0 for value in values):
         print("noise.py: a figure is not finite and positive", file=sys.stderr)
         return 1
@@ -166,6 +178,7 @@ def main():
         print(f"sum_{state}_uv = {f['sigma'] * 1e6:.3f}")
         print(f"sum_{state}_wide_uv = {f['wide'] * 1e6:.3f}")
         print(f"ugf_{state}_hz = {f['unity']:.6e}")
+        print(f"dc_gain_{state}_db = {f['low_gain']:.3f}")
         print(f"ng_{state} = {f['noise_gain']:.4f}")
     print(f"ng = {figures[worst]['noise_gain']:.4f}")
     print(f"cs1_pf = {figures[worst]['cs1'] * 1e12:.4f}")

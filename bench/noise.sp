@@ -50,15 +50,17 @@ foreach state 1 0
   * loop gain by voltage and current injection, as loop_int1
   alter vbreak_n acmag=0.5
   alter vbreak_p acmag=-0.5
-  ac dec 20 100 100meg
+  ac dec 20 1 100meg
   let returned = v(cn) - v(cp)
   let driven = v(gate_n) - v(gate_p)
   wrdata loop_chop$state{}_voltage.dat returned driven
+  let output = v(outp) - v(outn)
+  wrdata gain_chop$state{}.dat output driven
   alter vbreak_n acmag=0
   alter vbreak_p acmag=0
   alter iinject_n acmag=0.5
   alter iinject_p acmag=0.5
-  ac dec 20 100 100meg
+  ac dec 20 1 100meg
   let current = i(vbreak_p) - i(vbreak_n)
   wrdata loop_chop$state{}_current.dat current
   alter iinject_n acmag=0

@@ -3,7 +3,7 @@
 
 * reference mirror
 XMref IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ reference unit
-XMtail tail IREF VDD VDD sg13_lv_pmos w=6u l=2u ng=3 $ 3 units, 150 nA a side
+XMtail tail IREF VDD VDD sg13_lv_pmos w=10u l=2u ng=5 $ 5 units, 250 nA a side, the pair's share of the first stage
 XMcmt cmtail IREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ 2 units, CMFB range
 XMip1 gb1 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
 XMip2 gb2 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
@@ -13,10 +13,10 @@ XMstn vbnab IREF stn_mid VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, lower of t
 XMstn2 stn_mid IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, upper of two in series
 
 * input pair
-XM1a ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
-XM1b ga1 INP tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
-XM2a ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
-XM2b ga2 INN tail VDD sg13_lv_pmos w=10u l=4u ng=2 $ weak inversion, flicker area
+XM1a ga1 INP tail VDD sg13_lv_pmos w=5u l=2u ng=1 $ weak inversion, small gates for the noise gain
+XM1b ga1 INP tail VDD sg13_lv_pmos w=5u l=2u ng=1 $ weak inversion, small gates for the noise gain
+XM2a ga2 INN tail VDD sg13_lv_pmos w=5u l=2u ng=1 $ weak inversion, small gates for the noise gain
+XM2b ga2 INN tail VDD sg13_lv_pmos w=5u l=2u ng=1 $ weak inversion, small gates for the noise gain
 
 * common-mode feedback pair
 XMa VSS CMG cmtail VDD sg13_lv_pmos w=4u l=2u ng=1 $ takes half at balance
@@ -31,14 +31,20 @@ XMpabr vbpab vbpab yp VDD sg13_lv_pmos w=2u l=2u ng=1 $ replica of XMpab
 XMpoutr yp yp VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 $ quarter of XMpo
 
 * first-stage sinks
-XMn1 ga1 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6 $ 6 units, 300 nA
-XMn2 ga2 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6 $ 6 units, 300 nA
+XMn1 ga1 xn VSS VSS sg13_lv_nmos w=8u l=10u ng=8 $ 8 units, 400 nA
+XMn2 ga2 xn VSS VSS sg13_lv_nmos w=8u l=10u ng=8 $ 8 units, 400 nA
 
 * floating class-AB control
 XMnab1 gb1 vbnab ga1 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
 XMpab1 ga1 vbpab gb1 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
 XMnab2 gb2 vbnab ga2 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
 XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
+
+* floating-branch bypass
+* Above a few hundred kHz the noise of XMip1 and of the floating devices drove the output PMOS
+* gate directly, past the loop. These capacitors return it to the first-stage output instead.
+XCab1 gb1 ga1 cap_cmim w=36.5u l=36.5u $ 2 pF, several times the floating branch's gm over 2 pi f
+XCab2 gb2 ga2 cap_cmim w=36.5u l=36.5u $ 2 pF, several times the floating branch's gm over 2 pi f
 
 * output stage
 XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
@@ -47,10 +53,10 @@ XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
 XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=10u ng=4 $ 4 units, long for gate headroom
 
 * Miller compensation
-XRz1 OUTP z1 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
-XCc1 z1 ga1 cap_cmim w=36u l=36u $ 2 pF, 100 degrees
-XRz2 OUTN z2 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
-XCc2 z2 ga2 cap_cmim w=36u l=36u $ 2 pF, 100 degrees
+XRz1 OUTP z1 VSS rppd w=0.5u l=100u $ 52 kohm, less thermal noise at the output
+XCc1 z1 ga1 cap_cmim w=72u l=72u $ 7.8 pF, first loop near 100 kHz for its noise
+XRz2 OUTN z2 VSS rppd w=0.5u l=100u $ 52 kohm, less thermal noise at the output
+XCc2 z2 ga2 cap_cmim w=72u l=72u $ 7.8 pF, first loop near 100 kHz for its noise
 
 * switched-capacitor CMFB
 * The sensed node CMS and the gate CMG of the CMFB pair are pins, joined by the level above, so

@@ -309,3 +309,99 @@ budgets for its core. The capacitor arrays take less than half of it. Every tran
 632 um row, and every net has its own Metal3 track in an 84-track channel with a VSS shield between
 neighbours. Folding the transistor row under the arrays and sharing shields would bring it near the
 budget, and has not been tried. The area is no row of the specification.
+
+Operating point of the loop benches at slow_cold
+------------------------------------------------
+At slow_cold every stepping method failed on the operating point of the loop fixture, and ngspice
+went on from a transient operating point with the first integrator's outputs near 0.12 V and its
+summing nodes 60 mV below V_CMI. The loop, hold and noise benches then read their figures around
+that state. A DC sweep of VCM from 0.41 V reached the real operating point (outputs 6 mV below
+VCM), so the point exists and the solver did not find it. The bias core was the cause: with its
+start-up node free, the beta multiplier had no hint of its running state. The fixture now sets
+nodesets on the start-up node (VDD) and on the core's gates, and loop_int1, hold_int1, cmfb_int1,
+loop_int2, noise and settle_int1 find the point directly at every corner (hand runs, schematic).
+With the real point, loop_int1 at slow_cold read 83.9 deg instead of 76.6 deg before the OTA
+changes below. hold_int2 and cmfb_int2 at slow_cold still fall back to a transient operating point
+for some of their analyses, which is open.
+
+First loop noise
+----------------
+The noise bench runs .noise on the first integrator's phase-2 network with the loop closed, once
+for each chop state, and integrates the differential summing-node density from 1 kHz to ten times
+the unity-gain frequency that the same deck finds by voltage and current injection. That gives the
+OTA's noise as the end of phase 2 samples it, one value a sample. The bench then refers it to the
+input with the noise gain and the OSR and adds kT/C of phase 1:
+
+    noise = sqrt(sigma^2 NG^2 / 256 + 4 kT / (256 Cs1))
+
+We read NG without parsing the netlist. Every OTA noise source reaches the outputs through Ci1 from
+the summing nodes, so the ratio of the output density to the summing-node density between 20 kHz and
+60 kHz is 1 + (Cs1 + Cdac1 + Ctrim + Cp) / Ci1, with the pair's gates inside Cp. A reference swing
+through the DAC gives Cdac1 / Ci1, and Cs1 is the same drawn unit. Below 20 kHz the gate leakage's
+noise charges Ci1 directly and the ratio creeps up. Cs1 for kT/C is taken from the reference current
+into Cdac1 at 100 Hz, which counts the bottom plate's wiring too and so reads a little high. The
+bench refuses an operating point whose output common mode is more than 30 mV from VCM.
+
+We found the sources by running the bench's network with one group of devices made noiseless, a
+copy of the kit's PSP card with its thermal and flicker coefficients set to zero, and kept the
+device's DC behaviour. At typical, before any change (summing nodes 170.8 uV from 1 kHz to 2.7
+MHz), the shares of the variance were:
+
+=====================================================  =======
+Devices made noiseless                                 share
+=====================================================  =======
+floating-branch sources XMip1, XMip2                   40 %
+floating class-AB devices XMnab1, XMpab1, XMnab2, XMpab2  16 %
+input pair                                             13 %
+first-stage sinks XMn1, XMn2                           12 %
+CMFB pair and its tail                                 5 %
+output devices                                         4 %
+tail, references and class-AB stacks                   0 %
+=====================================================  =======
+
+Between 20 kHz and 200 kHz the pair, the sinks and XMip1 and XMip2 each gave about 30 %, all of it
+current landing on the first-stage outputs over the pair's gm. Above 300 kHz XMip1 and XMip2 gave
+45 % and the floating devices 21 %, because their noise moves the output PMOS gate (gb1, gb2)
+directly, where the loop no longer holds it. That part is what a larger Miller capacitor could not
+reach. Summing-node noise and input-referred estimate at typical, for each attempt in order:
+
+======================================================================  ========  =======  ======
+Change (each keeps the ones above)                                      sigma     UGF      noise
+======================================================================  ========  =======  ======
+none                                                                    170.8 uV  271 kHz  24.0 uV
+1 pF from gb to ga on each side (XCab1, XCab2)                          136.3 uV  270 kHz  19.4 uV
+Cc 2 pF to 3.9 pF                                                       114.3 uV  147 kHz  16.6 uV
+tail 3 to 5 units, sinks 6 to 8 units, pair 80 um2 to 20 um2 a side     109.6 uV  261 kHz  15.4 uV
+Cc 3.9 pF to 7.8 pF                                                     95.4 uV   145 kHz  13.7 uV
+Rz 208 kohm to 52 kohm, XCab 2 pF                                       88.3 uV   106 kHz  12.9 uV
+======================================================================  ========  =======  ======
+
+With Cc at 7.8 pF fast_hot still read 17.0 uV (119.8 uV at 195 kHz). Made noiseless one group at a
+time there, XMip1 and XMip2 gave 29 %, the pair 20 %, Rz and the other resistors 16 %, the sinks
+13 %, the floating devices 8 %, the output devices 7 % and the CMFB pair 5 %. The smaller Rz
+(thermal noise at the output) and the larger XCab brought it to 15.0 uV. Cc at 3.9 pF with the other
+changes gave 17.2 uV at fast_hot. The noise bench with the schematic now reads:
+
+===========  ==============  ==============  ==============
+Corner       typical         slow_cold       fast_hot
+===========  ==============  ==============  ==============
+sigma        88.3 uV         82.7 uV         103.0 uV
+UGF          106 kHz         87.6 kHz        133 kHz
+NG           2.084           2.100           2.092
+noise        12.9 uV         11.9 uV         15.0 uV
+before       24.0 uV         19.0 uV         30.4 uV
+===========  ==============  ==============  ==============
+
+The smaller pair lowered NG from 2.18 to 2.08, since its gates were most of Cp. It is chopped, so
+its flicker and offset no longer set its area. The pair now takes 250 nA of each sink's 400 nA.
+The first integrator's phase-2 step settles to 0.0008 % of its final value by the end of phase 2
+at slow_cold (settle_int1), so the narrower loop costs nothing there. The OTA's gain from its gates
+to the outputs at 1 Hz is 77.1 dB at slow_cold and 70.3 dB at fast_hot. Every phase margin of both
+integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least), and the two OTAs draw
+0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of loop_int1 and loop_int2).
+
+Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
+reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. Also, the
+estimate stops at ten times the unity-gain frequency. Integrated to 100 MHz the summing nodes carry
+166 uV, 199 uV and 171 uV (typical, slow_cold, fast_hot), mostly above 1 MHz, and we have not shown
+how much of that the end of phase 2 really samples.

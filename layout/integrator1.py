@@ -13,16 +13,16 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 # device sizes: name, type, drain, gate, source, w (um), l (um), fingers
 OTA = [
     ("Mref", "p", "IREF", "IREF", "VDD", 2, 2, 1),
-    ("Mtail", "p", "tail", "IREF", "VDD", 6, 2, 3),
+    ("Mtail", "p", "tail", "IREF", "VDD", 10, 2, 5),
     ("Mcmt", "p", "cmtail", "IREF", "VDD", 4, 2, 2),
     ("Mip1", "p", "gb1", "IREF", "VDD", 2, 2, 1),
     ("Mip2", "p", "gb2", "IREF", "VDD", 2, 2, 1),
     ("Mstn", "p", "vbnab", "IREF", "stn", 2, 2, 1),
     ("Mstn2", "p", "stn", "IREF", "VDD", 2, 2, 1),
-    ("M1a", "p", "ga1", "GN", "tail", 10, 4, 2),
-    ("M1b", "p", "ga1", "GN", "tail", 10, 4, 2),
-    ("M2a", "p", "ga2", "GP", "tail", 10, 4, 2),
-    ("M2b", "p", "ga2", "GP", "tail", 10, 4, 2),
+    ("M1a", "p", "ga1", "GN", "tail", 5, 2, 1),
+    ("M1b", "p", "ga1", "GN", "tail", 5, 2, 1),
+    ("M2a", "p", "ga2", "GP", "tail", 5, 2, 1),
+    ("M2b", "p", "ga2", "GP", "tail", 5, 2, 1),
     ("Ma", "p", "VSS", "CMG", "cmtail", 4, 2, 1),
     ("Mb1", "p", "ga1", "VCMI", "cmtail", 2, 2, 1),
     ("Mb2", "p", "ga2", "VCMI", "cmtail", 2, 2, 1),
@@ -31,8 +31,8 @@ OTA = [
     ("Msink", "n", "vbpab", "xn", "VSS", 1, 10, 1),
     ("Mpabr", "p", "vbpab", "vbpab", "yp", 2, 2, 1),
     ("Mpoutr", "p", "yp", "yp", "VDD", 2.5, 1, 1),
-    ("Mn1", "n", "ga1", "xn", "VSS", 6, 10, 6),
-    ("Mn2", "n", "ga2", "xn", "VSS", 6, 10, 6),
+    ("Mn1", "n", "ga1", "xn", "VSS", 8, 10, 8),
+    ("Mn2", "n", "ga2", "xn", "VSS", 8, 10, 8),
     ("Mnab1", "n", "gb1", "vbnab", "ga1", 1, 2, 1),
     ("Mpab1", "p", "ga1", "vbpab", "gb1", 2, 2, 1),
     ("Mnab2", "n", "gb2", "vbnab", "ga2", 1, 2, 1),
@@ -103,10 +103,10 @@ TRIM_SWITCH = {"dn": ("n", "T", "DRIVE", 0.3), "dp": ("p", "TB", "DRIVE", 0.6),
 # trim bit switches: plate, driver (the 16-unit takes the other reference)
 TRIM_DRIVE = {"p": ["trefn"] * 4 + ["trefp"], "n": ["trefp"] * 4 + ["trefn"]}
 
-RZ = (0.5, 400.0, 9)  # rppd w, l, bends
+RZ = (0.5, 100.0, 2)  # rppd w, l, bends
 # capacitors: top plate, bottom plate, w = l (um)
 UNIT = 35.6
-OTA_CAPS = [("z1", "ga1", 36.0), ("z2", "ga2", 36.0), ("OUTP", "CMS", 8.0), ("OUTN", "CMS", 8.0),
+OTA_CAPS = [("z1", "ga1", 72.0), ("z2", "ga2", 72.0), ("gb1", "ga1", 36.5), ("gb2", "ga2", 36.5), ("OUTP", "CMS", 8.0), ("OUTN", "CMS", 8.0),
             ("ra1", "rb1", 5.6), ("ra2", "rb2", 5.6)]
 TRIM_UNIT = 1.15
 
@@ -314,9 +314,11 @@ def main_array(x0, y0):
 
 
 def other_caps(x, y):
+    # One micron more than the main array's gap: with GAP alone, a top-plate pad stood 1.28 um from
+    # the plate of a neighbour of its own height (TM1.b asks 1.64 um).
     for top_net, bottom_net, w in OTA_CAPS:
         cap(x, y, w, top_net, bottom_net, (x - 0.6 - GAP + 1.8, x - 0.6 - GAP + 2.3))
-        x += w + 1.2 + GAP
+        x += w + 2.2 + GAP
     return x
 
 

@@ -33,6 +33,9 @@ def write_state(folder, state, density=DENSITY, loop_gain=1000, frequency=NOISE_
     with open(os.path.join(folder, f"op_{state}.txt"), "w") as stream:
         stream.write(f"cm_error = {cm_error:.10e}\nsum_error = 1.0e-14\n")
     write_case(folder, f"loop_{state}", *injections(loop, 0.2))
+    with open(os.path.join(folder, f"gain_{state}.dat"), "w") as stream:
+        for f in NOISE_FREQUENCY[:20]:
+            stream.write(f" {f:.10e} {-2000.0:.10e} {0.0:.10e} {f:.10e} {1.0:.10e} {0.0:.10e} \n")
     for name, scale in (("sum", 1.0), ("out", OUTPUT_RATIO)):
         with open(os.path.join(folder, f"noise_{name}_{state}.dat"), "w") as stream:
             for f in frequency:
@@ -80,6 +83,7 @@ class NoiseTest(unittest.TestCase):
                                delta=0.01 * figures["sum_chop1_uv"])
         self.assertAlmostEqual(figures["sum_chop1_wide_uv"], DENSITY * math.sqrt(1e8 - 1e3) * 1e6, places=3)
         self.assertAlmostEqual(figures["ng"], 2.1, places=6)
+        self.assertAlmostEqual(figures["dc_gain_chop1_db"], 20 * math.log10(2000), places=3)
         self.assertAlmostEqual(figures["cs1_pf"], 1.9, places=6)
         self.assertAlmostEqual(figures["noise_uv"], expected_noise(unity, 300.15) * 1e6,
                                delta=0.01 * figures["noise_uv"])
