@@ -330,7 +330,7 @@ The noise bench runs .noise on the first integrator's phase-2 network with the l
 for each chop state, and integrates the differential summing-node density from 1 kHz to ten times
 the unity-gain frequency that the same deck finds by voltage and current injection. That gives the
 OTA's noise as the end of phase 2 samples it, one value a sample. The bench then refers it to the
-input with the noise gain and the OSR and adds kT/C of phase 1:
+input with the noise gain and the OSR and adds kT/C of phase 1::
 
     noise = sqrt(sigma^2 NG^2 / 256 + 4 kT / (256 Cs1))
 
@@ -347,17 +347,17 @@ copy of the kit's PSP card with its thermal and flicker coefficients set to zero
 device's DC behaviour. At typical, before any change (summing nodes 170.8 uV from 1 kHz to 2.7
 MHz), the shares of the variance were:
 
-=====================================================  =======
-Devices made noiseless                                 share
-=====================================================  =======
-floating-branch sources XMip1, XMip2                   40 %
+========================================================  =====
+Devices made noiseless                                    share
+========================================================  =====
+floating-branch sources XMip1, XMip2                      40 %
 floating class-AB devices XMnab1, XMpab1, XMnab2, XMpab2  16 %
-input pair                                             13 %
-first-stage sinks XMn1, XMn2                           12 %
-CMFB pair and its tail                                 5 %
-output devices                                         4 %
-tail, references and class-AB stacks                   0 %
-=====================================================  =======
+input pair                                                13 %
+first-stage sinks XMn1, XMn2                              12 %
+CMFB pair and its tail                                    5 %
+output devices                                            4 %
+tail, references and class-AB stacks                      0 %
+========================================================  =====
 
 Between 20 kHz and 200 kHz the pair, the sinks and XMip1 and XMip2 each gave about 30 %, all of it
 current landing on the first-stage outputs over the pair's gm. Above 300 kHz XMip1 and XMip2 gave
@@ -393,12 +393,13 @@ before       24.0 uV         19.0 uV         30.4 uV
 ===========  ==============  ==============  ==============
 
 The smaller pair lowered NG from 2.18 to 2.08, since its gates were most of Cp. It is chopped, so
-its flicker and offset no longer set its area. The pair now takes 250 nA of each sink's 400 nA.
-The first integrator's phase-2 step settles to 0.0008 % of its final value by the end of phase 2
-at slow_cold (settle_int1), so the narrower loop costs nothing there. The OTA's gain from its gates
-to the outputs at 1 Hz is 77.1 dB at slow_cold and 70.3 dB at fast_hot. Every phase margin of both
-integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least), and the two OTAs draw
-0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of loop_int1 and loop_int2).
+its flicker and offset no longer set its area. The pair now takes 250 nA of each sink's 400 nA. The
+first integrator's phase-2 step settles to 0.0008 % of its final value by the end of phase 2 at
+slow_cold (settle_int1), so the narrower loop costs nothing there. The OTA's gain from its gates to
+the outputs at 1 Hz is 74.2 dB at typical, 77.1 dB at slow_cold and 70.3 dB at fast_hot. Every
+phase margin of both integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least), and
+the two OTAs draw 0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of
+loop_int1 and loop_int2).
 
 Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
 reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. Also, the
