@@ -404,5 +404,7 @@ loop_int1 and loop_int2).
 Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
 reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. Also, the
 estimate stops at ten times the unity-gain frequency. Integrated to 100 MHz the summing nodes carry
-166 uV, 199 uV and 171 uV (typical, slow_cold, fast_hot), mostly above 1 MHz, and we have not shown
-how much of that the end of phase 2 really samples.
+166 uV, 199 uV and 171 uV (typical, slow_cold, fast_hot). At typical 55 uV of it lies between 1 MHz
+and 10 MHz and 129 uV between 10 MHz and 100 MHz, and with the switches made noiseless those parts
+fall to 32 uV and 58 uV. So most of what lies beyond the limit is the switches' phase-2 kT/C noise.
+Counted as another 4 kT / (256 Cs1), it would bring fast_hot from 15.0 uV to about 16.3 uV.
