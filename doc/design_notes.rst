@@ -397,9 +397,11 @@ its flicker and offset no longer set its area. The pair now takes 250 nA of each
 first integrator's phase-2 step settles to 0.0008 % of its final value by the end of phase 2 at
 slow_cold (settle_int1), so the narrower loop costs nothing there. The OTA's gain from its gates to
 the outputs at 1 Hz is 74.2 dB at typical, 77.1 dB at slow_cold and 70.3 dB at fast_hot. Every
-phase margin of both integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least), and
-the two OTAs draw 0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of
-loop_int1 and loop_int2).
+phase margin of both integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least). The
+two OTAs draw 0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of loop_int1
+and loop_int2). A hand run of the modulator bench at typical with the new OTA read 3.50 uW, a gain
+of 0.99987, 0.143 V of v1 swing and 0.43 V of v2 headroom, with every loop row met (42 CPU
+minutes).
 
 Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
 reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. Also, the
