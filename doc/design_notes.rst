@@ -404,7 +404,9 @@ of 0.99987, 0.143 V of v1 swing and 0.43 V of v2 headroom, with every loop row m
 minutes).
 
 Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
-reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. Also, the
+reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. The
+modulator bench at slow_cold (hand run) still met every loop row with it (gain 0.99995, v1 swing
+0.143 V, v2 headroom 0.39 V), but the second integrator's own settling is not checked. Also, the
 estimate stops at ten times the unity-gain frequency. Integrated to 100 MHz the summing nodes carry
 166 uV, 199 uV and 171 uV (typical, slow_cold, fast_hot). At typical 55 uV of it lies between 1 MHz
 and 10 MHz and 129 uV between 10 MHz and 100 MHz, and with the switches made noiseless those parts
