@@ -309,3 +309,178 @@ budgets for its core. The capacitor arrays take less than half of it. Every tran
 632 um row, and every net has its own Metal3 track in an 84-track channel with a VSS shield between
 neighbours. Folding the transistor row under the arrays and sharing shields would bring it near the
 budget, and has not been tried. The area is no row of the specification.
+
+Operating point of the loop benches at slow_cold
+------------------------------------------------
+At slow_cold every stepping method failed on the operating point of the loop fixture, and ngspice
+went on from a transient operating point with the first integrator's outputs near 0.12 V and its
+summing nodes 60 mV below V_CMI. The loop, hold and noise benches then read their figures around
+that state. A DC sweep of VCM from 0.41 V reached the real operating point (outputs 6 mV below
+VCM), so the point exists and the solver did not find it. The bias core was the cause: with its
+start-up node free, the beta multiplier had no hint of its running state. The fixture now sets
+nodesets on the start-up node (VDD) and on the core's gates, and loop_int1, hold_int1, cmfb_int1,
+loop_int2, noise and settle_int1 find the point directly at every corner (hand runs, schematic).
+With the real point, loop_int1 at slow_cold read 83.9 deg instead of 76.6 deg before the OTA
+changes below. hold_int2 and cmfb_int2 at slow_cold still fall back to a transient operating point
+for some of their analyses, which is open.
+
+First loop noise
+----------------
+The noise bench runs .noise on the first integrator's phase-2 network with the loop closed, once
+for each chop state, and integrates the differential summing-node density from 1 kHz to ten times
+the unity-gain frequency that the same deck finds by voltage and current injection. That gives the
+OTA's noise as the end of phase 2 samples it, one value a sample. The bench then refers it to the
+input with the noise gain and the OSR and adds kT/C of phase 1::
+
+    noise = sqrt(sigma^2 NG^2 / 256 + 4 kT / (256 Cs1))
+
+We read NG without parsing the netlist. Every OTA noise source reaches the outputs through Ci1 from
+the summing nodes, so the ratio of the output density to the summing-node density between 20 kHz and
+60 kHz is 1 + (Cs1 + Cdac1 + Ctrim + Cp) / Ci1, with the pair's gates inside Cp. A reference swing
+through the DAC gives Cdac1 / Ci1, and Cs1 is the same drawn unit. Below 20 kHz the gate leakage's
+noise charges Ci1 directly and the ratio creeps up. Cs1 for kT/C is taken from the reference current
+into Cdac1 at 100 Hz, which counts the bottom plate's wiring too and so reads a little high. The
+bench refuses an operating point whose output common mode is more than 30 mV from VCM.
+
+We found the sources by running the bench's network with one group of devices made noiseless, a
+copy of the kit's PSP card with its thermal and flicker coefficients set to zero, and kept the
+device's DC behaviour. At typical, before any change (summing nodes 170.8 uV from 1 kHz to 2.7
+MHz), the shares of the variance were:
+
+========================================================  =====
+Devices made noiseless                                    share
+========================================================  =====
+floating-branch sources XMip1, XMip2                      40 %
+floating class-AB devices XMnab1, XMpab1, XMnab2, XMpab2  16 %
+input pair                                                13 %
+first-stage sinks XMn1, XMn2                              12 %
+CMFB pair and its tail                                    5 %
+output devices                                            4 %
+tail, references and class-AB stacks                      0 %
+========================================================  =====
+
+Between 20 kHz and 200 kHz the pair, the sinks and XMip1 and XMip2 each gave about 30 %, all of it
+current landing on the first-stage outputs over the pair's gm. Above 300 kHz XMip1 and XMip2 gave
+45 % and the floating devices 21 %, because their noise moves the output PMOS gate (gb1, gb2)
+directly, where the loop no longer holds it. That part is what a larger Miller capacitor could not
+reach. Summing-node noise and input-referred estimate at typical, for each attempt in order:
+
+======================================================================  ========  =======  ======
+Change (each keeps the ones above)                                      sigma     UGF      noise
+======================================================================  ========  =======  ======
+none                                                                    170.8 uV  271 kHz  24.0 uV
+1 pF from gb to ga on each side (XCab1, XCab2)                          136.3 uV  270 kHz  19.4 uV
+Cc 2 pF to 3.9 pF                                                       114.3 uV  147 kHz  16.6 uV
+tail 3 to 5 units, sinks 6 to 8 units, pair 80 um2 to 20 um2 a side     109.6 uV  261 kHz  15.4 uV
+Cc 3.9 pF to 7.8 pF                                                     95.4 uV   145 kHz  13.7 uV
+Rz 208 kohm to 52 kohm, XCab 2 pF                                       88.3 uV   106 kHz  12.9 uV
+======================================================================  ========  =======  ======
+
+With Cc at 7.8 pF fast_hot still read 17.0 uV (119.8 uV at 195 kHz). Made noiseless one group at a
+time there, XMip1 and XMip2 gave 29 %, the pair 20 %, Rz and the other resistors 16 %, the sinks
+13 %, the floating devices 8 %, the output devices 7 % and the CMFB pair 5 %. The smaller Rz
+(thermal noise at the output) and the larger XCab brought it to 15.0 uV. Cc at 3.9 pF with the other
+changes gave 17.2 uV at fast_hot. The noise bench with the schematic now reads:
+
+===========  ==============  ==============  ==============
+Corner       typical         slow_cold       fast_hot
+===========  ==============  ==============  ==============
+sigma        88.3 uV         82.7 uV         103.0 uV
+UGF          106 kHz         87.6 kHz        133 kHz
+NG           2.084           2.100           2.092
+noise        12.9 uV         11.9 uV         15.0 uV
+before       24.0 uV         19.0 uV         30.4 uV
+===========  ==============  ==============  ==============
+
+The smaller pair lowered NG from 2.18 to 2.08, since its gates were most of Cp. It is chopped, so
+its flicker and offset no longer set its area. The pair now takes 250 nA of each sink's 400 nA. The
+first integrator's phase-2 step settles to 0.0008 % of its final value by the end of phase 2 at
+slow_cold (settle_int1), so the narrower loop costs nothing there. The OTA's gain from its gates to
+the outputs at 1 Hz is 74.2 dB at typical, 77.1 dB at slow_cold and 70.3 dB at fast_hot. Every
+phase margin of both integrators stays at 67.8 deg or more (loop_int1 at slow_cold the least). The
+two OTAs draw 0.32 uA more from VDD at typical (0.20 uA and 0.12 uA, operating points of loop_int1
+and loop_int2). A hand run of the modulator bench at typical with the new OTA read 3.50 uW, a gain
+of 0.99987, 0.143 V of v1 swing and 0.43 V of v2 headroom, with every loop row met (42 CPU
+minutes).
+
+Two things stay open. The second integrator shares the OTA, so its loop is slower too: loop_int2
+reads 27 kHz at slow_cold against 61 kHz before, about five time constants in a phase. The
+modulator bench at slow_cold (hand run) still met every loop row with it (gain 0.99995, v1 swing
+0.143 V, v2 headroom 0.39 V), but the second integrator's own settling is not checked. Also, the
+estimate stops at ten times the unity-gain frequency. Integrated to 100 MHz the summing nodes carry
+166 uV, 199 uV and 171 uV (typical, slow_cold, fast_hot). At typical 55 uV of it lies between 1 MHz
+and 10 MHz and 129 uV between 10 MHz and 100 MHz, and with the switches made noiseless those parts
+fall to 32 uV and 58 uV. So most of what lies beyond the limit is the switches' phase-2 kT/C noise.
+Counted as another 4 kT / (256 Cs1), it would bring fast_hot from 15.0 uV to about 16.3 uV.
+
+Output pull-down
+----------------
+At the start of every phase 2 the first OTA's output that must rise was pulled up hard by its PMOS
+device and the one that must fall only slowly by the long output NMOS, so both outputs sat high
+for about 200 ns and Ci1 carried that to the summing nodes (reset_common_mode, 93.8 mV at
+slow_cold extracted in the CI run of 44ac2a1, 77.4 mV on the schematic with the chopper). The
+2 pF capacitor across each floating class-AB pair (XCab1, XCab2, from gb to ga) makes the NMOS
+gate follow the PMOS gate in a step, so the falling output is pulled down while the other is
+pulled up. With a 4 um by 2 um XMno the pull-up peaked at 7.3 uA against 2.9 uA of pull-down;
+with the capacitor the peaks were 3.0 uA and 1.4 uA and the outputs moved together. The same
+capacitor is the floating-branch bypass of "First loop noise".
+
+Every phase 2 of the reset bench at slow_cold shows two events at the OTA gates, and the row reads
+the larger. We looked at them in a shortened copy of the reset deck (release at 0.3 ms, six
+periods after it; hand runs, slow_cold, schematic), with the output devices' currents read through
+zero-volt sources.
+
+* A dip of -31 mV to -34 mV in the first 15 ns. The charge of Cdac1 reaches the summing nodes
+  through the two 0.3 um NMOS top-plate switches (XMtsum_p, XMtsum_n). The switch whose top plate
+  falls gets more gate drive than the one whose top plate rises, so one summing node moves faster
+  than the other and the outputs follow through Ci1. The OTA plays no part in it: every output
+  stage below gave the same dip, and with both switches 3 um wide it was about -11 mV.
+* A hump between 50 ns and 200 ns, +77.4 mV before this work. The floating pair drove the rising
+  output's PMOS gate gb about 150 mV down while the falling output's NMOS gate ga rose only about
+  100 mV, and gb came back slowly on the 100 nA of XMip.
+
+The attempts, each with the reset bench at slow_cold on the schematic (signoff sim); the first
+three on the OTA before "First loop noise" (Cc 2 pF, Rz 208 kohm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - reset_common_mode (hump, dip)
+     - Rows broken
+   * - None (chopped first integrator)
+     - 77.4 mV (+77.4, -33.6)
+     -
+   * - XMno 4 um by 2 um, replica XMnoutr 1 um by 2 um on a node of its own, first-stage sinks
+       and XMsink on a 1 um by 10 um reference of their own (50 nA more in each OTA)
+     - 38.2 mV (+38.2, -33.7)
+     - every loop bench at fast_hot: loop gain at 100 Hz of -45 dB (loop_int1, hold_int1),
+       -65 dB (loop_int2, hold_int2) and -18 dB (cmfb_int2)
+   * - XMno 2 um by 5 um (the W/L of the 4 um by 10 um device) on the old replica, 1 pF across
+       each floating pair
+     - 32.6 mV (+19.1, -32.6)
+     - none
+   * - The same with 2 pF
+     - 32.6 mV (+16.1, -32.6)
+     - none
+   * - The OTA of "First loop noise" (2 pF bypass, Cc 7.8 pF, Rz 52 kohm) with XMno 2 um by 5 um
+     - 29.9 mV (+16.4, -29.9)
+     - none, but loop_int1 at slow_cold fell to 55.1 deg and hold_int1 to 55.8 deg
+   * - The same with XMno 4 um by 10 um (as drawn)
+     - 30.3 mV (+16.8, -30.3)
+     - none; loop_int1 67.8 deg, hold_int1 70.2 deg at slow_cold
+
+The second attempt failed at fast_hot, where a 4 um by 2 um NMOS carries 200 nA with 62 mV on its
+gate against 120 mV for the long one. In the operating point of the loop_int1 network (hand run)
+ga sat at 0.11 V against 0.17 V before, the first-stage sinks had 0.11 V across them at 0.15 V of
+gate, and the CMFB pair XMa took 0.68 of its tail against 0.46. We did not trace further why the
+loop gain then collapsed, but any output NMOS with a W/L above 0.4 lowers ga the same way, so the
+later attempts keep the W/L and change the drive instead. With the 7.8 pF Miller capacitor the
+shorter XMno cost 12.7 deg of margin at slow_cold for 0.4 mV of the row, so the drawn OTA keeps the
+4 um by 10 um device.
+
+The row stays open at about 30 mV, and the top-plate dip now sets it. In the shortened deck with
+the 2 pF capacitor, a 2 um by 5 um XMno and Cc at 2 pF, 3 um wide top-plate switches gave a dip of
+-11 mV to -12 mV and a hump of up to +15.6 mV, so the row needs both a faster and more even
+top-plate switch in integrator1 and more control of the output common mode in the first 200 ns;
+neither has been tried on the drawn block.

@@ -386,11 +386,13 @@ def main_array(x0, y0):
 
 
 def other_caps(x, y):
+    # One micron more than the main array's gap: with GAP alone, a top-plate pad stood 1.28 um from
+    # the plate of a neighbour of its own height (TM1.b asks 1.64 um).
     for name in OTA_CAPS:
         device = BY_NAME[name]
         top_net, bottom_net = device["nodes"]
         cap(x, y, (device["w"], device["l"]), top_net, bottom_net, (x - 0.6 - GAP + 1.8, x - 0.6 - GAP + 2.3))
-        x += device["w"] + 1.2 + GAP
+        x += device["w"] + 2.2 + GAP
     return x
 
 
