@@ -24,18 +24,11 @@ XMb1 ga1 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
 XMb2 ga2 VCMI cmtail VDD sg13_lv_pmos w=2u l=2u ng=1 $ quarter each at balance
 
 * class-AB bias stacks
-XMnabr vbnab vbnab xo VSS sg13_lv_nmos w=1u l=2u ng=1 $ replica of XMnab
-XMnoutr xo xo VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ quarter of XMno
+XMnabr vbnab vbnab xn VSS sg13_lv_nmos w=1u l=2u ng=1 $ replica of XMnab
+XMnoutr xn xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1 $ quarter of XMno
 XMsink vbpab xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1 $ 1 unit, PMOS stack
 XMpabr vbpab vbpab yp VDD sg13_lv_pmos w=2u l=2u ng=1 $ replica of XMpab
 XMpoutr yp yp VDD VDD sg13_lv_pmos w=2.5u l=1u ng=1 $ quarter of XMpo
-
-* sink reference
-* The first-stage sinks keep a 1 um by 10 um diode of their own, so that the output replica can
-* follow the output device's length without moving the sinks' current.
-XMsref xn IREF sref_mid VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, lower of two in series
-XMsref2 sref_mid IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ half unit, upper of two in series
-XMnsref xn xn VSS VSS sg13_lv_nmos w=1u l=10u ng=1 $ 1 unit, sinks and PMOS stack
 
 * first-stage sinks
 XMn1 ga1 xn VSS VSS sg13_lv_nmos w=6u l=10u ng=6 $ 6 units, 300 nA
@@ -46,12 +39,16 @@ XMnab1 gb1 vbnab ga1 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
 XMpab1 ga1 vbpab gb1 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
 XMnab2 gb2 vbnab ga2 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
 XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
+* A capacitor across each floating pair makes the NMOS gate follow the PMOS gate in a step.
+* Without it gb runs ahead of ga, and the rising output overshoots while the falling one lags.
+XCab1 gb1 ga1 cap_cmim w=26u l=26u $ 1 pF, ties the gates in a step
+XCab2 gb2 ga2 cap_cmim w=26u l=26u $ 1 pF, ties the gates in a step
 
 * output stage
 XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
-XMno1 OUTP ga1 VSS VSS sg13_lv_nmos w=4u l=2u ng=4 $ 4 replica units, short for pull-down
+XMno1 OUTP ga1 VSS VSS sg13_lv_nmos w=2u l=5u ng=2 $ W/L of 4 units, quarter gate area
 XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
-XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=2u ng=4 $ 4 replica units, short for pull-down
+XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=2u l=5u ng=2 $ W/L of 4 units, quarter gate area
 
 * Miller compensation
 XRz1 OUTP z1 VSS rppd w=0.5u l=400u $ 208 kohm, zero near output pole
@@ -83,6 +80,6 @@ XSd2 VCMI P1 rb2 VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XSrst CMS RST VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ CMFB node to V_CMI
 
 * reset: output stage held at its quiescent point
-XSga1 ga1 RST xo VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
-XSga2 ga2 RST xo VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
+XSga1 ga1 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
+XSga2 ga2 RST xn VSS sg13_lv_nmos w=0.3u l=0.5u $ long, little leakage
 .ends ota
