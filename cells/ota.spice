@@ -41,8 +41,8 @@ XMnab2 gb2 vbnab ga2 VSS sg13_lv_nmos w=1u l=2u ng=1 $ 50 nA at rest
 XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
 * A capacitor across each floating pair makes the NMOS gate follow the PMOS gate in a step.
 * Without it gb runs ahead of ga, and the rising output overshoots while the falling one lags.
-XCab1 gb1 ga1 cap_cmim w=26u l=26u $ 1 pF, ties the gates in a step
-XCab2 gb2 ga2 cap_cmim w=26u l=26u $ 1 pF, ties the gates in a step
+XCab1 gb1 ga1 cap_cmim w=36u l=36u $ 2 pF, ties the gates in a step
+XCab2 gb2 ga2 cap_cmim w=36u l=36u $ 2 pF, ties the gates in a step
 
 * output stage
 XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
