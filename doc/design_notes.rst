@@ -309,3 +309,118 @@ budgets for its core. The capacitor arrays take less than half of it. Every tran
 632 um row, and every net has its own Metal3 track in an 84-track channel with a VSS shield between
 neighbours. Folding the transistor row under the arrays and sharing shields would bring it near the
 budget, and has not been tried. The area is no row of the specification.
+
+Output pull-down
+----------------
+The OTA's output devices are now XMpo (10 um by 1 um, four fingers) and XMno (2 um by 5 um, two
+fingers), and a 2 pF MIM capacitor (XCab1, XCab2) sits across each floating class-AB pair, from
+gb to ga. XMno keeps the W/L of the four 1 um by 10 um units it replaced, so the replica XMnoutr,
+the first-stage sinks and ga's quiescent level are unchanged, and its gate area is a quarter of
+what it was. The capacitor makes ga follow gb in a step, so the output that must fall is pulled
+down while the other one is pulled up.
+
+Every phase 2 of the reset bench at slow_cold shows two events at the OTA gates, and the row reads
+the larger one. We looked at them in a shortened copy of the reset deck (release at 0.3 ms, six
+periods after it; hand runs, slow_cold, schematic), with the output devices' currents read through
+zero-volt sources.
+
+* A dip of -31 mV to -34 mV in the first 15 ns. The charge of Cdac1 reaches the summing nodes
+  through the two 0.3 um NMOS top-plate switches (XMtsum_p, XMtsum_n). The switch whose top plate
+  falls gets more gate drive than the one whose top plate rises, so one summing node moves faster
+  than the other and the outputs follow through Ci1. The OTA plays no part in it. Every output
+  stage below gave the same dip, and with both switches 3 um wide it was about -11 mV with the old
+  OTA.
+* A hump between 50 ns and 200 ns, +72 mV with the old OTA. The floating pair drives the rising
+  output's PMOS gate gb about 150 mV down while the falling output's NMOS gate ga rises only about
+  100 mV, and gb comes back slowly on the 100 nA of XMip. The rising output overshoots while the
+  falling one lags, and both sit high. With a 4 um by 2 um XMno the pull-up peaked at 7.3 uA
+  against 2.9 uA of pull-down. With the 2 pF capacitor the peaks are 3.0 uA and 1.4 uA, and the
+  outputs move together.
+
+The attempts, each with the reset bench at slow_cold on the schematic (signoff sim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - reset_common_mode
+     - Rows broken
+   * - None (chopped first integrator, before this work)
+     - 77.4 mV (+77.4, -33.6)
+     -
+   * - XMno 4 um by 2 um, replica XMnoutr 1 um by 2 um on a node of its own, first-stage sinks
+       and XMsink on a 1 um by 10 um reference of their own (50 nA more in each OTA)
+     - 38.2 mV (+38.2, -33.7)
+     - every loop bench at fast_hot: loop gain at 100 Hz of -45 dB (loop_int1, hold_int1),
+       -65 dB (loop_int2, hold_int2) and -18 dB (cmfb_int2)
+   * - XMno 2 um by 5 um on the old replica, 1 pF across each floating pair
+     - 32.6 mV (+19.1, -32.6)
+     - none
+   * - The same with 2 pF (as drawn now)
+     - 32.6 mV (+16.1, -32.6)
+     - none
+
+The first attempt failed at fast_hot, where a 4 um by 2 um NMOS carries 200 nA with 62 mV on its
+gate against 120 mV for the long one. In the operating point of the loop_int1 network (hand run)
+ga sat at 0.11 V against 0.17 V before, the first-stage sinks had 0.11 V across them at 0.15 V of
+gate, and the CMFB pair XMa took 0.68 of its tail against 0.46. We did not trace further why the
+loop gain then collapsed, but any output NMOS with a W/L above 0.4 lowers ga the same way. The
+later attempts therefore keep the W/L and change the drive instead.
+
+The margin benches for the current netlist give the figures below (signoff sim, schematic),
+with the old OTA's in brackets. Each cell holds the worst phase margin of the bench in degrees and
+the lower loop gain at 100 Hz in dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow_cold
+     - fast_hot
+   * - loop_int1
+     - 83.3, 65.1 (86.3, 66.4)
+     - 75.0, 64.8 (76.6, 64.5)
+     - 88.2, 63.8 (86.4, 65.4)
+   * - hold_int1
+     - 101.7, 67.3 (105.0, 68.7)
+     - 91.4, 53.9 (98.7, 57.1)
+     - 106.9, 66.0 (105.0, 67.6)
+   * - cmfb_int1
+     - 84.8, 44.2 (85.6, 43.4)
+     - 84.7, 39.3 (83.8, 41.6)
+     - 85.9, 44.7 (86.0, 43.4)
+   * - loop_int2
+     - 90.8, 55.7 (92.4, 56.6)
+     - 88.5, 54.6 (93.2, 55.2)
+     - 92.9, 49.9 (93.1, 51.8)
+   * - hold_int2
+     - 93.5, 61.6 (96.0, 62.9)
+     - 86.5, 60.8 (94.1, 61.6)
+     - 97.0, 51.8 (97.1, 54.0)
+   * - cmfb_int2
+     - 90.4, 47.7 (91.1, 46.9)
+     - 88.4, 38.1 (90.5, 35.7)
+     - 91.6, 43.3 (91.7, 45.1)
+
+Every margin stays above 70 deg. The loop gains fell by up to 2.2 dB at fast_hot and 3.2 dB in
+hold_int1's crossed phase at slow_cold, because a 5 um long XMno has a larger output conductance
+than a 10 um one. In the first integrator the hold loop, whose feedback factor is close to one,
+still reads 66.0 dB at fast_hot. The second integrator's loop gains were under 60 dB before the
+change. We kept the shorter device because it lowers the hump by about 4 mV: the old 4 um by 10 um
+XMno with the 2 pF capacitor gave +16.0 mV against +11.9 mV in the shortened deck.
+
+In the operating point of the loop_int1 network (hand runs, schematic) each output device carries
+240 nA at typical and 441 nA at fast_hot, against 275 nA and 471 nA before, and 114 nA at
+slow_cold. The supply current of that network fell from 1.719 uA to 1.648 uA at typical. The CMFB
+pair XMa takes 0.50 of the CMFB tail at typical (0.50 before), 0.46 at fast_hot (0.46) and 0.53 at
+slow_cold, so the CMFB range is unchanged.
+
+The row stays open at 32.6 mV, and the dip sets it. In the shortened deck with the current OTA,
+3 um wide top-plate switches gave a dip of -11 mV to -12 mV and a hump of up to +15.6 mV (15.6 mV
+against 32.6 mV), so the row needs both a faster and more even top-plate switch in integrator1 and
+a little more control of the output common mode in the first 200 ns.
+
+The drawing script places the 2 um by 5 um XMno and the two 2 pF capacitors, and DRC passes on it.
+LVS and extraction of the drawn first integrator still fail because its choppers are not drawn
+yet (the ports CH, CHB, CHN, CHBN, CP and CN have no shapes).

@@ -38,9 +38,9 @@ OTA = [
     ("Mnab2", "n", "gb2", "vbnab", "ga2", 1, 2, 1),
     ("Mpab2", "p", "ga2", "vbpab", "gb2", 2, 2, 1),
     ("Mpo1", "p", "OUTP", "gb1", "VDD", 10, 1, 4),
-    ("Mno1", "n", "OUTP", "ga1", "VSS", 4, 10, 4),
+    ("Mno1", "n", "OUTP", "ga1", "VSS", 2, 5, 2),
     ("Mpo2", "p", "OUTN", "gb2", "VDD", 10, 1, 4),
-    ("Mno2", "n", "OUTN", "ga2", "VSS", 4, 10, 4),
+    ("Mno2", "n", "OUTN", "ga2", "VSS", 2, 5, 2),
     ("Sa1n", "n", "OUTP", "P2", "ra1", 0.3, 0.13, 1),
     ("Sa1p", "p", "OUTP", "P2B", "ra1", 0.3, 0.13, 1),
     ("Sb1", "n", "CMS", "P2", "rb1", 0.3, 0.13, 1),
@@ -106,8 +106,8 @@ TRIM_DRIVE = {"p": ["trefn"] * 4 + ["trefp"], "n": ["trefp"] * 4 + ["trefn"]}
 RZ = (0.5, 400.0, 9)  # rppd w, l, bends
 # capacitors: top plate, bottom plate, w = l (um)
 UNIT = 35.6
-OTA_CAPS = [("z1", "ga1", 36.0), ("z2", "ga2", 36.0), ("OUTP", "CMS", 8.0), ("OUTN", "CMS", 8.0),
-            ("ra1", "rb1", 5.6), ("ra2", "rb2", 5.6)]
+OTA_CAPS = [("z1", "ga1", 36.0), ("z2", "ga2", 36.0), ("gb1", "ga1", 36.0), ("gb2", "ga2", 36.0),
+            ("OUTP", "CMS", 8.0), ("OUTN", "CMS", 8.0), ("ra1", "rb1", 5.6), ("ra2", "rb2", 5.6)]
 TRIM_UNIT = 1.15
 
 # main array, top row first: Ip/In integrating, Sp/Sn sampling, Dp/Dn DAC
