@@ -53,10 +53,12 @@ XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
 XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=10u ng=4 $ 4 units, long for gate headroom
 
 * Miller compensation
-XRz1 OUTP z1 VSS rppd w=0.5u l=100u $ 52 kohm, less thermal noise at the output
-XCc1 z1 ga1 cap_cmim w=72u l=72u $ 7.8 pF, first loop near 100 kHz for its noise
-XRz2 OUTN z2 VSS rppd w=0.5u l=100u $ 52 kohm, less thermal noise at the output
-XCc2 z2 ga2 cap_cmim w=72u l=72u $ 7.8 pF, first loop near 100 kHz for its noise
+XRz1 OUTP z1 VSS rppd w=0.5u l=200u $ 104 kohm, least sampled noise
+XCc1a z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc, the kit's largest MIM is 75 um square
+XCc1b z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, Cc 10 pF sets the first loop near 80 kHz
+XRz2 OUTN z2 VSS rppd w=0.5u l=200u $ 104 kohm, least sampled noise
+XCc2a z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc, the kit's largest MIM is 75 um square
+XCc2b z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, Cc 10 pF sets the first loop near 80 kHz
 
 * switched-capacitor CMFB
 * The sensed node CMS and the gate CMG of the CMFB pair are pins, joined by the level above, so

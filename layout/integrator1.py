@@ -132,7 +132,7 @@ MAIN_NETS = {code: group["nets"] for code, group in MAIN_GROUPS.items()}
 assert len({group["size"] for group in MAIN_GROUPS.values()}) == 1, "the main array needs one unit"
 UNIT = next(iter(MAIN_GROUPS.values()))["size"]  # w, l
 # the OTA's own capacitors, left to right
-OTA_CAPS = ["XCc1", "XCc2", "XCs1", "XCs2", "XCr1", "XCr2"]
+OTA_CAPS = ["XCc1a", "XCc1b", "XCc2a", "XCc2b", "XCs1", "XCs2", "XCr1", "XCr2"]
 # trim array, top row first: the bit of each unit, d for the spare site
 TRIM = ["43424343",
         "43410424",
