@@ -29,6 +29,7 @@ let codes = vector(10)
 let offsets = vector(10)
 let point = 0
 let last = 0
+let again = 0
 let chosen = 0
 let first_sweep = 10
 let best = 0
@@ -57,29 +58,41 @@ let codes[0] = 0
 * code 0 at 27 C and 1.2 V, the rounded code and one neighbour, then supply and temperature
 while point <= last
 
-  * supply, bench logic levels, code and temperature, set without reloading the netlist
-  let value = supplies[point]
-  alter Vdd dc = $&value
-  alter @Vclk[pulse] = [ 0 $&value $&clk_delay 10n 10n $&clk_width $&clk_period ]
-  alter @Vy[pulse] = [ 0 $&value $&y_delay 10n 10n $&y_width $&y_period ]
-  alter @Vrst[pwl] = [ 0 0 $&release 0 $&release_end $&value ]
-  let unsigned = codes[point] + 32 * (codes[point] lt 0)
-  foreach bit 0 1 2 3 4
-    let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
-    alter Etrim$bit gain = $&level
+  * A rounded code of 0 repeats the first point exactly, so its result is copied, not run again.
+  let again = 0
+  if point = 1
+    if codes[1] = codes[0]
+      let again = 1
+    end
   end
-  let value = temps[point]
-  option temp = $&value
-  run
-  rusage tranpoints
-  meas tran edge_a when v(clks)=0.5 rise=$&first
-  meas tran edge_b when v(clks)=0.5 rise=$&final
-  let read_a = edge_a - period / 16
-  let read_b = edge_b - period / 16
-  let v1 = v(v1p) - v(v1n)
-  meas tran v1_a find v1 at=$&read_a
-  meas tran v1_b find v1 at=$&read_b
-  let offsets[point] = 7 * (v1_b - v1_a) / counted
+  if again = 1
+    let offsets[1] = offsets[0]
+  else
+
+    * supply, bench logic levels, code and temperature, set without reloading the netlist
+    let value = supplies[point]
+    alter Vdd dc = $&value
+    alter @Vclk[pulse] = [ 0 $&value $&clk_delay 10n 10n $&clk_width $&clk_period ]
+    alter @Vy[pulse] = [ 0 $&value $&y_delay 10n 10n $&y_width $&y_period ]
+    alter @Vrst[pwl] = [ 0 0 $&release 0 $&release_end $&value ]
+    let unsigned = codes[point] + 32 * (codes[point] lt 0)
+    foreach bit 0 1 2 3 4
+      let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
+      alter Etrim$bit gain = $&level
+    end
+    let value = temps[point]
+    option temp = $&value
+    run
+    rusage tranpoints
+    meas tran edge_a when v(clks)=0.5 rise=$&first
+    meas tran edge_b when v(clks)=0.5 rise=$&final
+    let read_a = edge_a - period / 16
+    let read_b = edge_b - period / 16
+    let v1 = v(v1p) - v(v1n)
+    meas tran v1_a find v1 at=$&read_a
+    meas tran v1_b find v1 at=$&read_b
+    let offsets[point] = 7 * (v1_b - v1_a) / counted
+  end
   if point = 0
     let untrimmed_mv = offsets[0] * 1e3
     let chosen = floor(-offsets[0] / step + 0.5)

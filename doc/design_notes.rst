@@ -322,7 +322,9 @@ nodesets on the start-up node (VDD) and on the core's gates, and loop_int1, hold
 loop_int2, noise and settle_int1 find the point directly at every corner (hand runs, schematic).
 With the real point, loop_int1 at slow_cold read 83.9 deg instead of 76.6 deg before the OTA
 changes below. hold_int2 and cmfb_int2 at slow_cold still fall back to a transient operating point
-for some of their analyses, which is open.
+for some of their analyses, which is open. With the extracted first integrator, the CI run of
+c48441a noted a transient fallback in hold_int1, cmfb_int1, hold_int2 and cmfb_int2 (signoff names
+the bench, not the corner), so those four are open too.
 
 First loop noise
 ----------------
@@ -413,6 +415,62 @@ and 10 MHz and 129 uV between 10 MHz and 100 MHz, and with the switches made noi
 fall to 32 uV and 58 uV. So most of what lies beyond the limit is the switches' phase-2 kT/C noise.
 Counted as another 4 kT / (256 Cs1), it would bring fast_hot from 15.0 uV to about 16.3 uV.
 
+First loop noise on the extraction
+----------------------------------
+The noise bench on the extracted first integrator read 16.4 uV at fast_hot with the OTA above (Cc
+7.8 pF, Rz 52 kohm), against 14.9 uV on the schematic, so the row missed by 0.4 uV. The noise
+gain was most of the difference: 2.46 extracted against 2.09 on the schematic. In the extraction
+the summing node SP carries 442 fF of wiring (161 fF of it to VSS and 137 fF to OUTP), the
+top-plate node of Cs1 and Cdac1 170 fF, and the chopper's nets CP and GP 88 fF and 87 fF, most of
+it the Metal3 tracks to the ports on the left edge with their VSS shields. That is about 0.8 pF
+beside the 1.91 pF of Cs1 on each side. The summing-node noise itself fell a little, from 102 uV
+to 100 uV. Each attempt below ran the noise bench at fast_hot on the extracted block (signoff sim,
+hand runs), with loop_int1 at slow_cold for the margin:
+
+=========================================================  =======  =======  ========  ======
+Change from Cc 7.8 pF, Rz 52 kohm                          sigma    UGF      noise     margin
+=========================================================  =======  =======  ========  ======
+none                                                       99.5 uV  127 kHz  16.41 uV  61.5
+Cc 9 pF                                                    96.5 uV  111 kHz  15.98 uV  63.9
+Cc 10 pF                                                   94.3 uV  100 kHz  15.67 uV  65.6
+tail 6 units, sinks 9 units                                99.2 uV  146 kHz  16.38 uV  56.9
+Cc 10 pF, tail 6 units, sinks 9 units                      94.3 uV  115 kHz  15.68 uV  61.3
+Cc 10 pF, Rz 39 kohm                                       97.5 uV  101 kHz  16.13 uV  61.9
+Cc 10 pF, Rz 70 kohm                                       91.2 uV  100 kHz  15.23 uV  70.6
+Cc 10 pF, Rz 104 kohm (as drawn)                           88.9 uV  101 kHz  14.91 uV  79.5
+Cc 10 pF, Rz 140 kohm                                      90.3 uV  108 kHz  15.09 uV  89.0
+Cc 7.8 pF, Rz 104 kohm                                     94.1 uV  129 kHz  15.64 uV  75.2
+=========================================================  =======  =======  ========  ======
+
+More current in the first stage bought nothing at fast_hot, and it cost margin; with Cc at 10 pF
+it also cut the CMFB loop's gain at slow_cold in one chop state to 19.5 dB, against 28.9 dB without
+it (cmfb_int1, extracted). A larger Cc narrows the loop,
+but much of the sampled noise lies above its unity-gain frequency, where the density falls only
+slowly, so 28 % more Cc gave only 5 % less. Rz gave a little more, with an optimum near 100 kohm:
+below it the closed loop peaks, above it Rz's own thermal noise grows. The kit's largest MIM is
+75 um square (MIM.g), so each Cc is two 5 pF units, and the block grew from 675.5 um to 742.3 um
+long. The OTA's capacitors also stand 1 um further apart than the main array's gap: with the gap
+alone, a top-plate pad stood 1.28 um from the plate of a neighbour of its own height, and TM1.b
+asks 1.64 um. ngspice's per-device noise summary did not add up to the total for the kit's OSDI devices
+(its squares summed to several times the total's), so the dominant devices on the extraction were
+not ranked; the shares in "First loop noise" come from noiseless copies of the models instead.
+With the drawn OTA the noise bench reads, extracted (hand runs):
+
+===========  ========  =========  ========
+Corner       typical   slow_cold  fast_hot
+===========  ========  =========  ========
+sigma        75.0 uV   66.6 uV    88.9 uV
+UGF          81.0 kHz  66.3 kHz   101 kHz
+NG           2.414     2.391      2.458
+kT/C         5.25 uV   4.45 uV    5.96 uV
+noise        12.48 uV  10.90 uV   14.91 uV
+===========  ========  =========  ========
+
+The step of settle_int1 settles to 0.0009 % at slow_cold. The second integrator shares the OTA, and
+loop_int2 now reads 20.9 kHz at slow_cold, about four time constants in a phase; its own settling is
+still not checked by a row. The margins of the drawn integrator are 86.6, 79.5 and 88.8 deg
+(typical, slow_cold, fast_hot). The CI run of c48441a read the same noise and margins.
+
 Output pull-down
 ----------------
 At the start of every phase 2 the first OTA's output that must rise was pulled up hard by its PMOS
@@ -466,9 +524,12 @@ three on the OTA before "First loop noise" (Cc 2 pF, Rz 208 kohm):
    * - The OTA of "First loop noise" (2 pF bypass, Cc 7.8 pF, Rz 52 kohm) with XMno 2 um by 5 um
      - 29.9 mV (+16.4, -29.9)
      - none, but loop_int1 at slow_cold fell to 55.1 deg and hold_int1 to 55.8 deg
-   * - The same with XMno 4 um by 10 um (as drawn)
+   * - The same with XMno 4 um by 10 um
      - 30.3 mV (+16.8, -30.3)
      - none; loop_int1 67.8 deg, hold_int1 70.2 deg at slow_cold
+   * - The same with Cc 10 pF and Rz 104 kohm (as drawn), extracted
+     - 41.4 mV (+15.8, -41.4) with each Cc drawn as one MIM (hand run); 40.8 mV (+15.5, -40.8) in the CI run of c48441a
+     - none
 
 The second attempt failed at fast_hot, where a 4 um by 2 um NMOS carries 200 nA with 62 mV on its
 gate against 120 mV for the long one. In the operating point of the loop_int1 network (hand run)

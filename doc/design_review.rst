@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before any circuit was designed, from the specification and the plan alone.
 The table keeps each finding with its failing case, severity, the fix that the design carries, and
 the test or run that covers it now. A second review of the plan added R10 and R11, the review of
-the first cut added R12 to R16, and the extraction of the drawn first integrator added R17.
+the first cut added R12 to R16, and the extraction of the drawn first integrator added R17. The
+review of the chopped first integrator added R18 and R24 to R27; R19 to R23 belong to the
+behavioural model and the trim controller, which are not built yet, and are added with them.
 Figures name the run that made them, and each says whether it comes from a schematic or from the
-extracted first integrator. 'The CI run of 44ac2a1' is `bash .ci/run` on a fresh clone of that
-commit, in which every bench that holds the first integrator simulated its extraction.
+extracted first integrator. 'The CI run of c48441a' (and of 44ac2a1 before it) is `bash .ci/run` on
+a fresh clone of that commit, in which every bench that holds the first integrator simulated its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +27,19 @@ commit, in which every bench that holds the first integrator simulated its extra
      - high
      - Trim top plates sit on the switched top-plate node of Cdac1 (V_CMI in phase 1, summing node in phase 2), shared with Cs1.
      - bench trim at typical: codes -16, -1, 0, +1, +15.
-     - Held: offsets -12.238, -0.665, +0.142, +0.817 and +11.712 mV, monotonic, 0.741 mV a step near code 0 (3.0 % from 0.75 mV), first integrator extracted, CI run of 44ac2a1.
+     - Held: offsets -12.176, -0.597, +0.193, +0.871 and +11.772 mV, monotonic, 0.734 mV a step near code 0 (3.0 % from 0.75 mV over the span), first integrator extracted, CI run of c48441a.
    * - R2
      - Two's complement code on an array whose bits all add.
      - high
      - The 16-unit takes the other reference, weight -16.
      - The same trim sweep.
-     - Held: the span from -16 to +15 is 23.95 mV, 31 steps of 0.773 mV, first integrator extracted, CI run of 44ac2a1.
+     - Held: the span from -16 to +15 is 23.95 mV, 31 steps of 0.773 mV, first integrator extracted, CI run of c48441a.
    * - R3
      - CI CPU time several times over budget.
      - high
      - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 2 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: in the CI run of 44ac2a1 the modulator bench took 1508 s, 1520 s and 1445 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 456 s to 554 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.3 minutes on 8 cores (80.5 minutes for 1b2c545 on a slower host). See README.
+     - Open: in the CI run of c48441a the modulator bench took 1730 s, 1715 s and 1780 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 501 s to 571 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 48.2 minutes on 8 cores, over the 45 minutes (42.3 minutes for 44ac2a1). See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
@@ -46,27 +49,27 @@ commit, in which every bench that holds the first integrator simulated its extra
    * - R5
      - The OTA noise gain was left out of the noise budget.
      - medium
-     - Input pair of 80 um2 a device; the model will apply the noise gain.
-     - Model bench (not built).
-     - Belongs to the model, not built yet.
+     - The noise bench reads the noise gain from the extracted block (2.39 to 2.46) and applies it to the summing nodes' sampled noise; the input pair is chopped, so its flicker no longer sets its area (10 um2 a device).
+     - inband_noise_circuit at every corner; the model bench (not built).
+     - Held for the circuit's estimate: 12.5, 10.9 and 14.9 uV (typical, slow_cold, fast_hot), extracted, CI run of c48441a. The model's share is not built yet.
    * - R6
      - The minimum MIM unit breaks MIM.f.
      - medium
      - Unit 1.15 um square (1.32 um2, 2.17 fF).
      - KLayout DRC of the drawn first integrator, in signoff/integrator1.toml.
-     - Held: zero errors in the kit's deck on the drawn block, with every trim unit a 1.15 um square, CI run of 44ac2a1.
+     - Held: zero errors in the kit's deck on the drawn block, with every trim unit a 1.15 um square, CI run of c48441a.
    * - R7
      - A reset across Ci moves the OTA input common mode to the output's.
      - medium
      - Reset ties the summing nodes to V_CMI and the outputs to VCM, holds phase 1, and clamps each OTA first-stage output to its replica so that the output stage does not fight the clear switches.
      - bench reset at slow_cold: OTA1 input common mode within 10 mV of V_CMI over 24 periods after a 2 ms reset.
-     - Open: the reset bench runs through at slow_cold and reads 93.8 mV in the CI run of 44ac2a1 (177.1 mV in that of 1b2c545). A run with the outputs saved showed that the clamp leaves only a few millivolts at release since the OTA's reference fix, and that most of the figure is a spike at the start of every phase 2 from the first OTA's output stage (design notes, "Input common mode after reset").
+     - Open: the reset bench runs through at slow_cold and reads 40.8 mV in the CI run of c48441a (93.8 mV in that of 44ac2a1, 177.1 mV in that of 1b2c545). The clamp leaves only a few millivolts at release since the OTA's reference fix; the figure is a dip at the start of every phase 2 (R18).
    * - R8
      - The port table gave the input pins twice the -6 dBFS level.
      - medium
      - VCM +/- 0.125 V on each pin.
      - bench/gain.py refuses a record whose INP - INN is not +/-250 mV within 2 mV; tests/test_gain.py covers it.
-     - Held: the CI run of 44ac2a1 read +249.902/-250.172 mV, +249.910/-250.046 mV and +249.843/-250.194 mV at typical, slow_cold and fast_hot.
+     - Held: the CI run of c48441a read +249.905/-250.165 mV, +249.907/-250.047 mV and +249.848/-250.188 mV at typical, slow_cold and fast_hot.
    * - R9
      - The gain estimate needs the exact bit window.
      - medium
@@ -77,50 +80,80 @@ commit, in which every bench that holds the first integrator simulated its extra
      - Trim polarity opposite to its natural reading: code +1 acted as -0.75 mV, so a controller written for +0.75 mV runs away.
      - high
      - The units of weight 1 to 8 take REFN on the plus side and REFP on the minus side, so code +1 adds +0.75 mV; the controller's bench model must take the signed step from the trim bench.
-     - bench trim: step_mv is +0.741 mV in the CI run of 44ac2a1, and trim_step would read 200 % for a reversed sign.
+     - bench trim: step_mv is +0.734 mV in the CI run of c48441a, and trim_step would read 200 % for a reversed sign.
      - Held at typical; the controller rule is in its signoff/pending entry.
    * - R11
      - The start-up bench passes a bias that never starts, because its final value comes from its own record.
      - high
      - The final value comes from a separate operating point of the running bias, and t90 is printed only when the current at the end of the record lies within 5 % of it.
      - bench startup, rows bias_startup and bias_settled at every corner.
-     - Held: the record ends within 0.0002 % of the operating point at every corner (schematic, CI run of 44ac2a1). A scratch copy without the start-up device printed t90_us = failed at slow_cold.
+     - Held: the record ends within 0.0003 % of the operating point at every corner (schematic, CI run of c48441a). A scratch copy without the start-up device printed t90_us = failed at slow_cold.
    * - R12
      - Long transients stop with a NaN from a regenerative node: a Newton iterate ran to 1e7 V or more within a 5 ns to 30 ns step across a comparator decision, and the kit's PSP models return NaN there.
      - high
      - The StrongARM, the SR latch and every flip-flop are slowed by long devices and MIM loads on their state nodes. The long benches keep the step under 2 ns for 200 ns after each CLK rising edge with a breakpoint source.
      - bench modulator at every corner, bench reset at slow_cold, bench offset over its mismatch samples, all on the stock ngspice.
-     - Held in the CI run of 44ac2a1: the modulator ran all its periods at every corner, the reset bench ran through at slow_cold, and all ten offset samples ran at every corner, each with the first integrator extracted. The fast_hot samples that stopped in the CI run of 1b2c545 were mended by the OTA's reference fix (design notes, "First OTA at ff and -40 C"). The comparator decides in 70.9 ns, 82.7 ns and 69.3 ns.
+     - Held in the CI run of c48441a: the modulator ran all its periods at every corner, the reset bench ran through at slow_cold, and all ten offset samples ran at every corner, each with the first integrator extracted and chopped. The fast_hot samples that stopped in the CI run of 1b2c545 were mended by the OTA's reference fix (design notes, "First OTA at ff and -40 C"). The comparator decides in 70.9 ns, 82.7 ns and 69.3 ns.
    * - R13
      - The loop can misbehave while the gain reads right: BS fell with the end of the strobe, the DAC applied the wrong level and the second integrator sat at its rails, while the gain read 0.994.
      - high
      - bench/loopcheck.py reads the modulator record: v1 at the end of each phase 2, the second integrator's outputs against both rails, the bit density of each window, the DAC level that each first-integrator step shows against the bit on BS, and every CLKS period.
      - Rows loop_v1_swing, loop_v2_headroom, loop_density, loop_dac and loop_clks_period at every corner; tests/test_loopcheck.py (ideal loop, a rail, a lost CLKS edge, a swapped bit, an inverted BS, missing and garbled records).
-     - Held in the CI run of 44ac2a1: v1 at most 0.177 V, v2 at least 0.338 V from a rail, density within 0.0079, no DAC step against BS, no CLKS period off.
+     - Held in the CI run of c48441a: v1 at most 0.178 V, v2 at least 0.312 V from a rail, density within 0.0079, no DAC step against BS, no CLKS period off.
    * - R14
      - Power netted out current pushed into a bench source.
      - medium
      - The supply's power plus, for REFP, REFN and VCM, the magnitude of each pin's average current times its voltage. The bench prints I(VDD) and each pin's current.
      - bench modulator, row power.
-     - Held: 3.126 uW at typical in the CI run of 44ac2a1, with VDD at 2.595 uA, REFP 10.23 nA, REFN -10.54 nA and VCM 0.65 nA.
+     - Held: 3.523 uW at typical in the CI run of c48441a, with VDD at 2.926 uA, REFP 10.17 nA, REFN -10.45 nA and VCM 0.60 nA.
    * - R15
      - The loop benches rebuild the phase-2 network by hand, so an extracted first integrator would never enter the phase-margin rows.
      - medium
      - The OTA's gates and the summing nodes are separate pins of each integrator, and so are the CMFB's sensed node and the gate of its pair; the level above joins each pair. The loop benches instantiate integrator1 and integrator2 with their phases held by bench sources and break the loops at those pins, by a voltage and then by a current injection (design notes, "Loop benches on hand-built networks" and "Loop gain from one injection").
      - phase_margin_int1 and phase_margin_int2, the project's hold-phase and common-mode rows, and phase_margin_int1 in signoff/integrator1.toml.
-     - Held: phase_margin_int1 reads 74.4, 79.7 and 72.8 deg on the extracted block (typical, slow_cold, fast_hot), CI run of 44ac2a1.
+     - Held: phase_margin_int1 reads 86.6, 79.5 and 88.8 deg on the extracted block (typical, slow_cold, fast_hot), the worse of the two chop states, CI run of c48441a.
    * - R16
      - Each alterparam and reset reloaded the netlist and the kit's models, about 16 s of CPU a point.
      - medium
      - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
      - cpu_s and time_points of every long bench, recorded in the README.
-     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of 44ac2a1 took 42.3 minutes on 8 cores, within the 45 minutes, but the long benches are still over their CPU budget (R3).
+     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of c48441a took 48.2 minutes on 8 cores, over the 45 minutes, and the long benches are still over their CPU budget (R3).
    * - R17
      - The drawn trim unit is larger than its MIM: each 1.15 um unit carries about 0.8 fF of top-plate wiring, so the step read 0.975 mV near code 0 and 1.017 mV over the span on the extracted block.
      - high
      - Cs1, Cdac1 and the Ci1 unit are 35.6 um squares (1.91 pF), so that one drawn unit is a 0.75 mV step (design notes, "Trim unit on the drawn block").
      - bench trim on the extracted first integrator, rows trim_step and trim_monotonic.
-     - Held: 0.741 mV near code 0 and 0.773 mV over the span, 3.0 % from 0.75 mV, first integrator extracted, CI run of 44ac2a1.
+     - Held: 0.734 mV near code 0 and 0.773 mV over the span, 3.0 % from 0.75 mV, first integrator extracted, CI run of c48441a.
+   * - R18
+     - The first OTA's output pulled up hard and down weakly: at the start of each phase 2 both outputs sat high for about 200 ns and Ci1 carried the step to the summing nodes, so reset_common_mode read 93.8 mV at slow_cold (CI run of 44ac2a1, extracted).
+     - medium
+     - A 2 pF MIM across each floating class-AB pair (XCab1, XCab2, gb to ga) makes the NMOS gate follow the PMOS gate in a step; the hump fell from +77.4 mV to +16.8 mV (schematic). Resizing the output NMOS (with its replica and the sinks in the first attempt) was tried four ways and not kept (design notes, "Output pull-down").
+     - reset_common_mode at slow_cold; the margins, loop rows and power at every corner.
+     - Open: 40.8 mV at slow_cold, extracted, CI run of c48441a (93.8 mV in that of 44ac2a1). A dip in the first 15 ns of phase 2 from the two 0.3 um top-plate switches now sets the figure; the row is in signoff/pending with its attempts.
+   * - R24
+     - The first OTA's flicker noise was far over the budget: 33 uV, 23 uV and 70 uV from 1 Hz to 32 Hz at its input (typical, slow_cold, fast_hot, extracted), 67.6 dB by the loop equations.
+     - high
+     - The first OTA is chopped at fs/2: an input chopper of four NMOS switches at V_CMI between the summing nodes and the OTA's gates, an output chopper of four transmission gates between the OTA and OUTP, OUTN, and CH, CHB from a toggle flip-flop in the clock generator, break before make (README, the chopper paragraph).
+     - chop_rejection (5 mV in series with one OTA gate), the chop rows of the clock generator, offset_untrimmed; model_sndr belongs to the model.
+     - Held: 5 mV in series with one OTA gate moves the offset by 0.3, 6.4 and 2.2 uV (typical, slow_cold, fast_hot), extracted, CI run of c48441a; the untrimmed offset over the 30 samples fell from 3.3 mV to 0.41 mV at most.
+   * - R25
+     - The OTA's white noise, sampled over the loop's bandwidth, folds into the band: 164 uV, 142 uV and 203 uV a sample at the summing nodes (extracted, before the chopper), about 22 uV and 27 uV in band at the input at typical and fast_hot.
+     - high
+     - The noise bench estimates the in-band noise from .noise and kT/C, with the noise gain read from the extraction; the dominant devices were found with noiseless copies of the kit's models before sizing. The floating branch is bypassed to the first-stage outputs (2 pF), Cc is 10 pF, Rz 104 kohm, the pair smaller and its tail and sinks larger (design notes, "First loop noise" and "First loop noise on the extraction").
+     - inband_noise_circuit at every corner; settling_int1 at slow_cold; model_sndr and the noise stretch row belong to the model.
+     - Held: 12.5, 10.9 and 14.9 uV (typical, slow_cold, fast_hot) against 16 uV, noise gain 2.41, 2.39 and 2.46, extracted, CI run of c48441a; the step of settle_int1 settles to 0.0009 % at slow_cold. Open for the model: the switches' phase-2 noise above ten times the unity-gain frequency is left out of the estimate (design notes, "First loop noise").
+   * - R26
+     - A model noise source fitted to the density would be 17 dB too quiet.
+     - high
+     - Belongs to the behavioural model, which is not built yet; the noise bench prints the sampled variance a sample (sum_chop*_uv) that the model is to carry.
+     - A model test, with the model.
+     - Open: the model is not built.
+   * - R27
+     - The chop flip-flop might switch outside the step guard's 200 ns after each CLK rising edge.
+     - medium
+     - The toggle flip-flop is clocked by the divider with the other latches, slowed like them, and its CH, CHB edges follow the CLK edge within the guard.
+     - clockgen at every corner (chop_delay, chop_nonoverlap, chop_period, chop_reset); the modulator bench at every corner and the reset bench at slow_cold run through.
+     - Held: CH and CHB's last edge 46, 72 and 36 ns after CLK, break before make by 14, 16 and 11 ns (typical, slow_cold, fast_hot), period within 0.00001 %, reset state right, schematic, CI run of c48441a; the modulator and reset benches ran through.
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead

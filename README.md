@@ -55,36 +55,41 @@ make, while the summing nodes see only Ci1 and the OTA's gates, so a chop edge i
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 44ac2a1,
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit c48441a,
 whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
 signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the three corners of the
 specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot:
 ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout
-in every bench that holds it (1740 wiring capacitors and the drawn devices), and every other block
+in every bench that holds it (9418 fF of wiring capacitance and the drawn devices), and every other block
 from its schematic. signoff prints these rows as "on the schematic" because the other blocks are
 schematics. Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99950 | 0.99978 | 0.99945 | modulator | met |
-| power | at most 5 uW, typical | 3.126 uW | 1.808 uW | 5.766 uW | modulator | met (typical only) |
-| phase_margin_int1 | at least 55 deg | 74.4 | 79.7 | 72.8 | loop_int1 | met |
-| phase_margin_int2 | at least 55 deg | 92.4 | 93.2 | 93.1 | loop_int2 | met |
+| gain_typical, gain | 0.98 to 1.02 | 0.99949 | 0.99956 | 0.99918 | modulator | met |
+| power | at most 5 uW, typical | 3.523 uW | 2.057 uW | 6.463 uW | modulator | met (typical only) |
+| phase_margin_int1, worse chop state | at least 55 deg | 86.6 | 79.5 | 88.8 | loop_int1 | met |
+| phase_margin_int2 | at least 55 deg | 89.0 | 87.9 | 90.3 | loop_int2 | met |
 | bias_startup | at most 200 us | 6.04 | 7.39 | 5.00 | startup | met |
-| offset_trimmed, 10 samples | at most 1.0 mV | 0.09 to 0.44 | 0.08 to 0.52 | 0.08 to 0.46 | offset | met |
-| offset_untrimmed, 10 samples | reported | -3.25 to +3.25 | -3.26 to +3.29 | -3.27 to +3.25 | offset | stretch |
-| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.143 | 0.177 | 0.144 | modulator | met |
-| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.397 | 0.338 | 0.424 | modulator | met |
+| offset_trimmed, 10 samples | at most 1.0 mV | 0.12 to 0.41 | 0.11 to 0.36 | 0.11 to 0.48 | offset | met |
+| offset_untrimmed, 10 samples | reported | +0.09 to +0.35 | +0.04 to +0.30 | +0.11 to +0.41 | offset | stretch |
+| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.177 | 0.178 | 0.175 | modulator | met |
+| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.316 | 0.312 | 0.351 | modulator | met |
 | loop: bit density error (project row) | at most 0.03 | 0.0079 | 0.0079 | 0.0002 | modulator | met |
 | loop: DAC steps against BS (project row) | 0 | 0 | 0 | 0 | modulator | met |
-| loop: CLKS period error (project row) | at most 1 % | 0 | 0 | 0 | modulator | met |
-| hold-phase margin, first and second integrator (project rows) | at least 55 deg | 85.2, 96.0 | 87.5, 94.1 | 80.0, 97.1 | hold_int1, hold_int2 | met |
-| common-mode loop margin, first and second integrator (project rows) | at least 55 deg | 75.0, 91.1 | 73.2, 90.5 | 75.7, 91.7 | cmfb_int1, cmfb_int2 | met |
-| trim step against 0.75 mV (project row) | at most 10 % | 0.741 mV near code 0, 0.773 mV over the span, 3.0 % | | | trim | met |
-| trim transfer, monotonic (project row) | rising with the code | -12.238, -0.665, +0.142, +0.817, +11.712 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
-| reset common mode, OTA1 input (project row) | at most 10 mV | | 93.8 mV | | reset | open |
+| loop: CLKS period error (project row) | at most 1 % | 0.0001 | 0.0001 | 0 | modulator | met |
+| hold-phase margin, first and second integrator (project rows) | at least 55 deg | 91.5, 87.6 | 92.6, 91.8 | 94.2, 90.8 | hold_int1, hold_int2 | met |
+| common-mode loop margin, first and second integrator (project rows) | at least 55 deg | 85.3, 89.5 | 79.1, 89.1 | 87.3, 90.5 | cmfb_int1, cmfb_int2 | met |
+| first loop's in-band noise at the input, an estimate from .noise and kT/C (project row) | at most 16 uV | 12.48 | 10.90 | 14.91 | noise | met |
+| first integrator's phase-2 step, error at the end of phase 2 (project row) | at most 0.1 % | | 0.0009 % | | settle_int1 | met |
+| chop rejection: offset shift for 5 mV at one OTA gate (project row) | at most 100 uV | 0.3 | 6.4 | 2.2 | chop | met |
+| chop period error, break before make, delay after CLK (project rows) | at most 1 %, at least 5 ns, at most 200 ns | 0.00001 %, 14 ns, 46 ns | 0.00001 %, 16 ns, 72 ns | 0.00001 %, 11 ns, 36 ns | clockgen | met |
+| chop state after reset (project row) | 1 | 1 | 1 | 1 | clockgen | met |
+| trim step against 0.75 mV (project row) | at most 10 % | 0.734 mV near code 0, 0.773 mV over the span, 3.0 % | | | trim | met |
+| trim transfer, monotonic (project row) | rising with the code | -12.176, -0.597, +0.193, +0.871, +11.772 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
+| reset common mode, OTA1 input (project row) | at most 10 mV | | 40.8 mV | | reset | open |
 | bias settled, V_CMI window (project rows) | +/-5 %, 200 mV to 300 mV | 0.0002 %, 250.6 mV | 0.0001 %, 256.1 mV | -0.0002 %, 230.3 mV | startup | met |
-| clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 33, 14 ns | 26, 10 ns | clockgen | met |
+| clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 32, 14 ns | 26, 10 ns | clockgen | met |
 | clock reset: phase 1 held, ends first after release (project row) | 1 | 1 | 1 | 1 | clockgen | met |
 | comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 70.9 ns | 0, 82.7 ns | 0, 69.3 ns | comparator | met |
 
@@ -97,17 +102,27 @@ each phase 2 (the ideal loop reaches 0.18 V at +/-0.25 V), the second integrator
 against both rails at every point, the bit density of each counted window, the DAC level that
 each step of the first integrator shows against the bit on BS, and every CLKS period. The power
 figure adds the magnitude of each reference pin's current times its voltage to the supply's
-power. At typical VDD carries 2.595 uA, REFP 10.23 nA, REFN -10.54 nA and VCM 0.65 nA.
+power. At typical VDD carries 2.926 uA, REFP 10.17 nA, REFN -10.45 nA and VCM 0.60 nA.
 
-After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 94 mV. Most of
-it is a short spike at the start of every phase 2, when the first OTA's output stage pulls up
-harder than it pulls down (design notes, "Input common mode after reset"), so the row stays open.
+After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 40.8 mV, so the
+row stays open. It is a dip in the first 15 ns of every phase 2, where the two top-plate switches
+pass Cdac1's charge at different speeds; a 2 pF capacitor across each floating class-AB pair has
+already brought the hump that followed it, from the weak output pull-down, from +77.4 mV to
++16.8 mV (schematic; design notes, "Output pull-down").
+
+The noise row is the circuit's share of the noise budget: the summing nodes' .noise density in the
+first integrator's phase-2 network, integrated from 1 kHz to ten times the loop's unity-gain
+frequency (sampled noise a period), times the noise gain over the root of the OSR, with 4 kT / (Cs1
+OSR) for phase 1. The noise gain (2.41, 2.39 and 2.46) and Cs1 are read from the extracted block
+itself. It is an estimate from .noise and kT/C, not a spectrum; the model that turns it into SNDR
+is not built yet (design notes, "First loop noise" and "First loop noise on the extraction").
 
 The loop benches hold each integrator in one phase with bench sources and break its loop at the
 pins that the level above joins: the OTA's gates for the differential loops, and the CMFB pair's
 gate for the common-mode loops. bench/margin.py takes the loop gain from a voltage and a current
-injection at the break. The operating points of the first integrator's loop benches converge only
-through ngspice's transient fallback on the extracted block, which signoff notes in the run.
+injection at the break. The first integrator's loop benches hold CH at each level, and the rows
+take the worse. The operating points of hold_int1, cmfb_int1, hold_int2 and cmfb_int2 converged
+only through ngspice's transient fallback in some analyses, which signoff notes in the run.
 Crossed corners are run outside CI and recorded in doc/crossings.rst.
 
 ### The drawn first integrator
@@ -126,16 +141,16 @@ by device name and the layout's own choices. The input chopper ends the NMOS swi
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
 stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
-signoff/integrator1.toml judges the block alone. In the CI run of 44ac2a1:
+signoff/integrator1.toml judges the block alone. In the CI run of c48441a:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS | match |
-| extraction | 8024 fF of wiring capacitance |
-| phase_margin_int1, extracted | 74.4, 79.7, 72.8 deg (typical, slow_cold, fast_hot) |
+| extraction | 9418 fF of wiring capacitance |
+| phase_margin_int1, extracted, worse chop state | 86.6, 79.5, 88.8 deg at 81.0, 66.3, 101 kHz (typical, slow_cold, fast_hot) |
 | planted layout fault (one Ci1 unit on the other side) | caught by LVS |
-| area | 632.2 um by 216.4 um, 0.137 mm2 |
+| area | 742.3 um by 224.4 um, 0.167 mm2 |
 
 ### Run time
 
@@ -143,15 +158,20 @@ The long benches print their CPU time and time points (cpu_s, time_points). In t
 
 | Bench | CPU a run | Time points a run | Runs |
 |---|---|---|---|
-| modulator | 1508 s, 1520 s, 1445 s (typical, slow_cold, fast_hot) | 184,573 to 188,716 | 3 |
-| offset | 456 s to 554 s a sample | 76,125 to 76,926 | 30 |
-| trim | 264 s | 41,456 | 1 |
-| reset | 212 s | 33,003 | 1 |
+| modulator | 1730 s, 1715 s, 1780 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
+| offset | 501 s to 571 s a sample, 15,760 s in all | 66,008 to 66,995 | 30 |
+| trim | 297 s | 35,723 | 1 |
+| reset | 256 s | 32,891 | 1 |
+| chop | 115 s to 116 s | 14,121 to 14,455 | 3 |
 
-The whole `bash .ci/run` took 42.3 minutes of wall time on 8 cores, of which the sign-off's spec
-check of the modulator took 2512 s. The CI run of 1b2c545 took 80.5 minutes on a slower host, with
-every block from its schematic. The modulator bench still costs about 4 times the 6 CPU
-minutes a corner that were planned, and the offset bench 4 times the 2 a sample. The step guard in
+The whole `bash .ci/run` took 48.2 minutes of wall time on 8 cores, over the 45 minutes that CI
+may take, of which the sign-off's spec check of rufsigmadelta took 2866 s. The CI run of 44ac2a1,
+before the chopper, took 42.3 minutes. Since then the chop bench, a second chop state in each of
+the first integrator's loop benches, and the noise and settling benches have come in. The offset
+bench's record is a period shorter (66,008 to 66,995 time points a sample against 76,125 to
+76,926), but with the chopper each point costs more, so its CPU did not fall. The modulator bench
+still costs about 5 times the 6 CPU minutes a corner that were planned, and the offset bench 4.5
+times the 2 a sample. The step guard in
 bench/sources.spi is most of the difference. It keeps every step under 2 ns for 200 ns after each
 CLK edge, and it triples the time points, but without it the kit's PSP models let Newton's
 iterate run away there and the transient stops (design notes, "Modulator transient stops"). Two
@@ -180,7 +200,7 @@ make crossings     # each block's shortest bench at four crossed corners, outsid
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
-| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py) and the run statistics (bench/runstats.py) |
+| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py) and the run statistics (bench/runstats.py) |
 | layout/ | the first integrator's layout script (klayout.db) and the script that draws its picture |
 | signoff/ | sign-off configurations of the modulator and of the drawn first integrator, the copies of the locked limits, and the list of open items |
 | crossings/ | configuration of the crossed corners, run by `make crossings` |
