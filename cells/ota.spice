@@ -3,7 +3,7 @@
 
 * reference mirror
 XMref IREF IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ reference unit
-XMtail tail IREF VDD VDD sg13_lv_pmos w=10u l=2u ng=5 $ 5 units, 250 nA a side, the pair's share of the first stage
+XMtail tail IREF VDD VDD sg13_lv_pmos w=10u l=2u ng=5 $ 5 units, 250 nA a side
 XMcmt cmtail IREF VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ 2 units, CMFB range
 XMip1 gb1 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
 XMip2 gb2 IREF VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ 1 unit, floating branch
@@ -42,9 +42,10 @@ XMpab2 ga2 vbpab gb2 VDD sg13_lv_pmos w=2u l=2u ng=1 $ 50 nA at rest
 
 * floating-branch bypass
 * Above a few hundred kHz the noise of XMip1 and of the floating devices drove the output PMOS
-* gate directly, past the loop. These capacitors return it to the first-stage output instead.
-XCab1 gb1 ga1 cap_cmim w=36.5u l=36.5u $ 2 pF, several times the floating branch's gm over 2 pi f
-XCab2 gb2 ga2 cap_cmim w=36.5u l=36.5u $ 2 pF, several times the floating branch's gm over 2 pi f
+* gate directly, past the loop. These capacitors return it to the first-stage output instead, and
+* in a step they make the NMOS gate follow the PMOS gate, so the falling output is pulled down.
+XCab1 gb1 ga1 cap_cmim w=36.5u l=36.5u $ 2 pF, above the branch's gm
+XCab2 gb2 ga2 cap_cmim w=36.5u l=36.5u $ 2 pF, above the branch's gm
 
 * output stage
 XMpo1 OUTP gb1 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
@@ -53,12 +54,13 @@ XMpo2 OUTN gb2 VDD VDD sg13_lv_pmos w=10u l=1u ng=4 $ 200 nA at rest
 XMno2 OUTN ga2 VSS VSS sg13_lv_nmos w=4u l=10u ng=4 $ 4 units, long for gate headroom
 
 * Miller compensation
+* Cc is 10 pF, two MIMs a side: the kit's largest MIM is 75 um square.
 XRz1 OUTP z1 VSS rppd w=0.5u l=200u $ 104 kohm, least sampled noise
-XCc1a z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc, the kit's largest MIM is 75 um square
-XCc1b z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, Cc 10 pF sets the first loop near 80 kHz
+XCc1a z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc
+XCc1b z1 ga1 cap_cmim w=57.7u l=57.7u $ 5 pF, loop near 80 kHz
 XRz2 OUTN z2 VSS rppd w=0.5u l=200u $ 104 kohm, least sampled noise
-XCc2a z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc, the kit's largest MIM is 75 um square
-XCc2b z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, Cc 10 pF sets the first loop near 80 kHz
+XCc2a z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, half of Cc
+XCc2b z2 ga2 cap_cmim w=57.7u l=57.7u $ 5 pF, loop near 80 kHz
 
 * switched-capacitor CMFB
 * The sensed node CMS and the gate CMG of the CMFB pair are pins, joined by the level above, so

@@ -442,18 +442,41 @@ Cc 10 pF, Rz 140 kohm                                      90.3 uV  108 kHz  15.
 Cc 7.8 pF, Rz 104 kohm                                     94.1 uV  129 kHz  15.64 uV  75.2
 =========================================================  =======  =======  ========  ======
 
-More current in the first stage bought nothing at fast_hot, and it cost margin; with Cc at 10 pF
-it also cut the CMFB loop's gain at slow_cold in one chop state to 19.5 dB, against 28.9 dB without
-it (cmfb_int1, extracted). A larger Cc narrows the loop,
-but much of the sampled noise lies above its unity-gain frequency, where the density falls only
-slowly, so 28 % more Cc gave only 5 % less. Rz gave a little more, with an optimum near 100 kohm:
-below it the closed loop peaks, above it Rz's own thermal noise grows. The kit's largest MIM is
-75 um square (MIM.g), so each Cc is two 5 pF units, and the block grew from 675.5 um to 742.3 um
-long. The OTA's capacitors also stand 1 um further apart than the main array's gap: with the gap
-alone, a top-plate pad stood 1.28 um from the plate of a neighbour of its own height, and TM1.b
-asks 1.64 um. ngspice's per-device noise summary did not add up to the total for the kit's OSDI devices
-(its squares summed to several times the total's), so the dominant devices on the extraction were
-not ranked; the shares in "First loop noise" come from noiseless copies of the models instead.
+More current in the first stage bought nothing at fast_hot, and it cost margin; with Cc at 10 pF it
+also cut the CMFB loop's gain at slow_cold in one chop state to 19.5 dB, against 28.9 dB without it
+(cmfb_int1, extracted). A larger Cc narrows the loop, but much of the sampled noise lies above its
+unity-gain frequency, where the density falls only slowly, so 28 % more Cc gave only 5 % less. Rz
+gave a little more, with an optimum near 100 kohm (39 kohm and 140 kohm both read higher); which
+mechanism sets the optimum was not traced. The kit's largest MIM is 75 um square (MIM.g), so each Cc
+is two 5 pF units, and the block grew from 675.5 um to 742.3 um long; the other rows with Cc at 10
+pF drew it as one 81.5 um MIM, which MIM.g forbids. The OTA's capacitors also stand 1 um further
+apart than the main array's gap: with the gap alone, a top-plate pad stood 1.28 um from the plate of
+a neighbour of its own height, and TM1.b asks 1.64 um. ngspice's per-device noise summary does not
+add up to the total for the kit's OSDI devices (its entries summed to many times the total), so the
+shares below come, as in "First loop noise", from runs of the noise bench's deck in one chop state
+with one group of devices given a copy of the kit's PSP cards whose thermal and flicker coefficients
+are zero. At fast_hot on the extracted block with the drawn OTA (summing nodes 88.7 uV from 1 kHz to
+ten times the unity-gain frequency; hand runs):
+
+==============================================  =====
+Devices made noiseless                          share
+==============================================  =====
+floating-branch sources XMip1, XMip2            32 %
+input pair                                      16 %
+floating class-AB devices                       11 %
+first-stage sinks                               10 %
+output PMOS                                     9 %
+CMFB pair and its tail                          4 %
+output NMOS                                     3 %
+switches and choppers                           1 %
+tail, references and class-AB stacks            0 %
+every MOS device (what is left: resistors)      87 %
+==============================================  =====
+
+The resistors, mostly Rz, carry the remaining 13 %. XMip1 and XMip2 still lead: their current
+noise lands on the first-stage outputs through the bypass capacitors and is referred to the input
+over the pair's gm. A source of lower gm at the same current (a longer device on a reference of
+its own) is the next step if the noise must fall further; it has not been tried.
 With the drawn OTA the noise bench reads, extracted (hand runs):
 
 ===========  ========  =========  ========
@@ -545,3 +568,14 @@ the 2 pF capacitor, a 2 um by 5 um XMno and Cc at 2 pF, 3 um wide top-plate swit
 -11 mV to -12 mV and a hump of up to +15.6 mV, so the row needs both a faster and more even
 top-plate switch in integrator1 and more control of the output common mode in the first 200 ns;
 neither has been tried on the drawn block.
+
+CI time with the chopper
+------------------------
+The CI run of c48441a took 48.2 minutes on 8 cores against the 45 that CI may take (42.3 minutes
+for 44ac2a1). Its transient benches used 21,996 s of CPU, 15,760 s of it in the offset bench. That
+bench ran its second point again whenever the rounded code was 0, with the same code, supply and
+temperature as the first, and with the chopper the untrimmed offset is small enough that 28 of the
+30 samples round to 0. It now copies the first point's result instead; the figures did not change
+in any row, and the CI run of 5abc06f took 46.9 minutes (21,144 s of CPU, 14,730 s of it offset).
+That is still over. The rest has to come from the long benches' records or from the step guard,
+which is most of their cost (R3); neither has been changed yet.

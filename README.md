@@ -55,14 +55,14 @@ make, while the summing nodes see only Ci1 and the OTA's gates, so a chop edge i
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit c48441a,
-whose `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit c48441a, whose
+`signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
 signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the three corners of the
 specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot:
-ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout
-in every bench that holds it (9418 fF of wiring capacitance and the drawn devices), and every other block
-from its schematic. signoff prints these rows as "on the schematic" because the other blocks are
-schematics. Rows that are not met yet are listed in `signoff/pending` with their reasons.
+ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout in
+every bench that holds it (9418 fF of wiring capacitance and the drawn devices), and every other
+block from its schematic. signoff prints these rows as "on the schematic" because the other blocks
+are schematics. Rows that are not met yet are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -154,29 +154,31 @@ signoff/integrator1.toml judges the block alone. In the CI run of c48441a:
 
 ### Run time
 
-The long benches print their CPU time and time points (cpu_s, time_points). In the CI run above:
+The long benches print their CPU time and time points (cpu_s, time_points). In the CI run of
+5abc06f, which differs from c48441a in the offset bench alone and gave the same figures in every
+row of both configurations:
 
 | Bench | CPU a run | Time points a run | Runs |
 |---|---|---|---|
-| modulator | 1730 s, 1715 s, 1780 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
-| offset | 501 s to 571 s a sample, 15,760 s in all | 66,008 to 66,995 | 30 |
-| trim | 297 s | 35,723 | 1 |
-| reset | 256 s | 32,891 | 1 |
-| chop | 115 s to 116 s | 14,121 to 14,455 | 3 |
+| modulator | 1790 s, 1759 s, 1864 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
+| offset | 452 s to 569 s a sample, 14,730 s in all | 58,736 to 66,838 | 30 |
+| trim | 280 s | 35,723 | 1 |
+| reset | 266 s | 32,891 | 1 |
+| chop | 108 s to 115 s | 14,121 to 14,455 | 3 |
 
-The whole `bash .ci/run` took 48.2 minutes of wall time on 8 cores, over the 45 minutes that CI
-may take, of which the sign-off's spec check of rufsigmadelta took 2866 s. The CI run of 44ac2a1,
-before the chopper, took 42.3 minutes. Since then the chop bench, a second chop state in each of
-the first integrator's loop benches, and the noise and settling benches have come in. The offset
-bench's record is a period shorter (66,008 to 66,995 time points a sample against 76,125 to
-76,926), but with the chopper each point costs more, so its CPU did not fall. The modulator bench
-still costs about 5 times the 6 CPU minutes a corner that were planned, and the offset bench 4.5
-times the 2 a sample. The step guard in
-bench/sources.spi is most of the difference. It keeps every step under 2 ns for 200 ns after each
-CLK edge, and it triples the time points, but without it the kit's PSP models let Newton's
-iterate run away there and the transient stops (design notes, "Modulator transient stops"). Two
-lighter guards each stopped a run that this one runs through (design notes, "Step guard cost"),
-so the cost stays until the circuits themselves are safe at the simulator's own steps.
+The whole `bash .ci/run` took 46.9 minutes of wall time on 8 cores, over the 45 minutes that CI may
+take, of which the sign-off's spec check of rufsigmadelta took 2782 s and its transient benches
+21,144 s of CPU. The run of c48441a took 48.2 minutes, and that of 44ac2a1, before the chopper,
+42.3. Since 44ac2a1 the chop bench, a second chop state in each of the first integrator's loop
+benches, and the noise and settling benches have come in. The offset bench now copies its first
+point when the rounded code is 0 instead of running it again (28 of the 30 samples), which gave back
+1030 s of CPU. The modulator bench still costs about 5 times the 6 CPU minutes a corner that were
+planned, and the offset bench about 4 times the 2 a sample. The step guard in bench/sources.spi is
+most of the difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it
+triples the time points, but without it the kit's PSP models let Newton's iterate run away there and
+the transient stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a
+run that this one runs through (design notes, "Step guard cost"), so the cost stays until the
+circuits themselves are safe at the simulator's own steps.
 
 ## Running it
 
