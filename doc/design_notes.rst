@@ -577,5 +577,7 @@ bench ran its second point again whenever the rounded code was 0, with the same 
 temperature as the first, and with the chopper the untrimmed offset is small enough that 28 of the
 30 samples round to 0. It now copies the first point's result instead; the figures did not change
 in any row, and the CI run of 5abc06f took 46.9 minutes (21,144 s of CPU, 14,730 s of it offset).
-That is still over. The rest has to come from the long benches' records or from the step guard,
-which is most of their cost (R3); neither has been changed yet.
+The CI run of b5946d4, whose benches are the same, took 42.7 minutes (18,977 s, 13,018 s offset),
+so runs on this machine differ by about 10 % and the margin to 45 minutes is within that spread.
+More has to come from the long benches' records or from the step guard, which is most of their
+cost (R3); neither has been changed yet.

@@ -39,7 +39,7 @@ extraction.
      - high
      - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 2 periods to settle and 8 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: in the CI run of 5abc06f the modulator bench took 1790 s, 1759 s and 1864 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 452 s to 569 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 46.9 minutes on 8 cores, over the 45 minutes (48.2 for c48441a before the offset bench stopped repeating its first point, 42.3 for 44ac2a1 before the chopper). See README.
+     - Open: in the CI run of b5946d4 the modulator bench took 1674 s, 1663 s and 1697 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 399 s to 469 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.7 minutes on 8 cores, within the 45 minutes but close: the same benches took 46.9 minutes in the CI run of 5abc06f on the same machine (48.2 for c48441a before the offset bench stopped repeating its first point, 42.3 for 44ac2a1 before the chopper). See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
@@ -117,7 +117,7 @@ extraction.
      - medium
      - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
      - cpu_s and time_points of every long bench, recorded in the README.
-     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of 5abc06f took 46.9 minutes on 8 cores, over the 45 minutes, and the long benches are still over their CPU budget (R3).
+     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of b5946d4 took 42.7 minutes on 8 cores, within the 45 minutes (46.9 for 5abc06f, whose benches are the same), and the long benches are still over their CPU budget (R3).
    * - R17
      - The drawn trim unit is larger than its MIM: each 1.15 um unit carries about 0.8 fF of top-plate wiring, so the step read 0.975 mV near code 0 and 1.017 mV over the span on the extracted block.
      - high

@@ -155,30 +155,33 @@ signoff/integrator1.toml judges the block alone. In the CI run of c48441a:
 ### Run time
 
 The long benches print their CPU time and time points (cpu_s, time_points). In the CI run of
-5abc06f, which differs from c48441a in the offset bench alone and gave the same figures in every
-row of both configurations:
+b5946d4, which differs from c48441a in the offset bench, comments and text, and gave the same
+figures in every row of both configurations:
 
 | Bench | CPU a run | Time points a run | Runs |
 |---|---|---|---|
-| modulator | 1790 s, 1759 s, 1864 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
-| offset | 452 s to 569 s a sample, 14,730 s in all | 58,736 to 66,838 | 30 |
-| trim | 280 s | 35,723 | 1 |
-| reset | 266 s | 32,891 | 1 |
-| chop | 108 s to 115 s | 14,121 to 14,455 | 3 |
+| modulator | 1674 s, 1663 s, 1697 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
+| offset | 399 s to 469 s a sample, 13,018 s in all | 58,736 to 66,838 | 30 |
+| trim | 260 s | 35,723 | 1 |
+| reset | 240 s | 32,891 | 1 |
+| chop | 105 s to 108 s | 14,121 to 14,455 | 3 |
 
-The whole `bash .ci/run` took 46.9 minutes of wall time on 8 cores, over the 45 minutes that CI may
-take, of which the sign-off's spec check of rufsigmadelta took 2782 s and its transient benches
-21,144 s of CPU. The run of c48441a took 48.2 minutes, and that of 44ac2a1, before the chopper,
-42.3. Since 44ac2a1 the chop bench, a second chop state in each of the first integrator's loop
-benches, and the noise and settling benches have come in. The offset bench now copies its first
-point when the rounded code is 0 instead of running it again (28 of the 30 samples), which gave back
-1030 s of CPU. The modulator bench still costs about 5 times the 6 CPU minutes a corner that were
-planned, and the offset bench about 4 times the 2 a sample. The step guard in bench/sources.spi is
-most of the difference. It keeps every step under 2 ns for 200 ns after each CLK edge, and it
-triples the time points, but without it the kit's PSP models let Newton's iterate run away there and
-the transient stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a
-run that this one runs through (design notes, "Step guard cost"), so the cost stays until the
-circuits themselves are safe at the simulator's own steps.
+The whole `bash .ci/run` took 42.7 minutes of wall time on 8 cores, within the 45 minutes that CI
+may take, of which the sign-off's spec check of rufsigmadelta took 2537 s and its transient benches
+18,977 s of CPU. The same benches took 21,144 s of CPU and 46.9 minutes in the CI run of 5abc06f on
+the same machine, whose only other differences are comments and text, so runs here differ by about
+10 % and this one is close to the limit. The run of c48441a took 48.2 minutes, and that of 44ac2a1,
+before the chopper, 42.3. Since 44ac2a1 the chop bench, a second chop state in each of the first
+integrator's loop benches, and the noise and settling benches have come in. The offset bench now
+copies its first point when the rounded code is 0 instead of running it again (28 of the 30
+samples), which gave back 1030 s of CPU between the runs of c48441a and 5abc06f. The modulator bench
+still costs about 4.6 times the 6 CPU minutes a corner that were planned, and the offset bench about
+3.6 times the 2 a sample. The step guard in bench/sources.spi is most of the difference. It keeps
+every step under 2 ns for 200 ns after each CLK edge, and it triples the time points, but without it
+the kit's PSP models let Newton's iterate run away there and the transient stops (design notes,
+"Modulator transient stops"). Two lighter guards each stopped a run that this one runs through
+(design notes, "Step guard cost"), so the cost stays until the circuits themselves are safe at the
+simulator's own steps.
 
 ## Running it
 
