@@ -14,23 +14,31 @@ class RecordError(Exception):
     pass
 
 
-def read_complex(path, count):
-    """Frequency and count complex columns of an ngspice wrdata file of AC vectors."""
+def read_table(path, columns):
+    """The rows of an ngspice wrdata file as an array, each row with this many finite numbers."""
     try:
         with open(path) as stream:
             rows = [line.split() for line in stream if line.strip()]
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    if len(rows) < MINIMUM_POINTS:
-        raise RecordError(f"{path} holds {len(rows)} rows, too few for a sweep")
-    if any(len(row) != 3 * count for row in rows):
-        raise RecordError(f"{path}: every row needs {3 * count} columns")
+    if not rows:
+        raise RecordError(f"{path} is empty")
+    if any(len(row) != columns for row in rows):
+        raise RecordError(f"{path}: every row needs {columns} columns")
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
         raise RecordError(f"{path} holds a field that is not a number") from None
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not finite")
+    return table
+
+
+def read_complex(path, count):
+    """Frequency and count complex columns of an ngspice wrdata file of AC vectors."""
+    table = read_table(path, 3 * count)
+    if len(table) < MINIMUM_POINTS:
+        raise RecordError(f"{path} holds {len(table)} rows, too few for a sweep")
     frequency = table[:, 0]
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise RecordError(f"{path}: frequency is not positive and rising")

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from margin import RecordError, case_figures  # noqa: E402
+from margin import MINIMUM_POINTS, RecordError, case_figures, read_table  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OSR = 256
@@ -23,26 +23,6 @@ OPERATING_LIMIT_V = 0.03
 # The noise gain is read above the band where gate leakage noise charges Ci1 directly and below the
 # band where the switches' resistance shows.
 RATIO_BAND_HZ = (2e4, 6e4)
-MINIMUM_POINTS = 10
-
-
-def read_table(path, columns):
-    try:
-        with open(path) as stream:
-            rows = [line.split() for line in stream if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    if not rows:
-        raise RecordError(f"{path} is empty")
-    if any(len(row) != columns for row in rows):
-        raise RecordError(f"{path}: every row needs {columns} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError:
-        raise RecordError(f"{path} holds a field that is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path} holds a value that is not finite")
-    return table
 
 
 def read_density(path):
