@@ -14,11 +14,11 @@
 .tran 2u {stop_time}
 
 .control
-* Readings 8 sample periods apart see the chopper in the same state, so the count spans whole
+* Readings 4 sample periods apart see the chopper in the same state, so the count spans whole
 * chop periods.
 let period = 1 / 16384
-let counted = 8
-let first = 2
+let counted = 4
+let first = 4
 let final = first + counted
 let offsets = vector(2)
 let point = 0

@@ -4,8 +4,8 @@
 * Release comes one sample period earlier than in the modulator bench, on the same CLK edge
 * parity, because the reset time costs as much CPU a microsecond as the counted periods.
 .param release={100u - period}
-* The benches read v1 up to the tenth CLKS rise, 10.49 periods after release.
-.param stop_time={release + 10.75 * period}
+* The benches read v1 up to the eighth CLKS rise, 8.49 periods after release.
+.param stop_time={release + 8.75 * period}
 
 * trim code, two's complement
 .param unsigned={code < 0 ? code + 32 : code}

@@ -18,10 +18,12 @@
 * because a vector made after a run belongs to that run's plot and is gone after the next one.
 let step = 0.75e-3
 let period = 1 / 16384
-* Eight periods are four whole chop periods, so both readings see the chopper in the same state
-* and the OTA's own offset drops out of the count.
-let counted = 8
-let first = 2
+* Four periods are two whole chop periods, so both readings see the chopper in the same state
+* and the OTA's own offset drops out of the count. With mismatch the reading still drifts by
+* about 0.1 mV over the first ten periods after reset, so the window keeps the centre of the
+* longer one that it replaced (second to tenth CLKS rise).
+let counted = 4
+let first = 4
 let final = first + counted
 let temps = vector(10)
 let supplies = vector(10)

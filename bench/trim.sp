@@ -16,8 +16,8 @@
 
 .control
 let period = 1 / 16384
-let counted = 8
-let first = 2
+let counted = 4
+let first = 4
 let final = first + counted
 let codes = vector(5)
 let codes[0] = -16
