@@ -10,10 +10,11 @@ import unittest
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "bench"))
+sys.path[:0] = [os.path.join(HERE, "cases"), os.path.join(HERE, "..", "bench")]
 
 import behavioural  # noqa: E402
 import spectrum  # noqa: E402
+from model_record import ideal_loop  # noqa: E402
 
 IDEAL = behavioural.IDEAL_PARAMS
 VREF = IDEAL["vref"]
@@ -72,23 +73,6 @@ def tone_figures(**kwargs):
 
 def inband_power(**kwargs):
     return (tone_figures(**kwargs)["noise_uv"] * 1e-6) ** 2
-
-
-def ideal_loop(x, k=1 / 3):
-    """Bits (0 or 1), v1 and v2 of the ideal loop's difference equations, in the record's alignment."""
-    v1 = v2 = 0.0
-    y = -1
-    bits, first, second = [], [], []
-    for value in x:
-        bits.append((y + 1) // 2)
-        first.append(v1)
-        second.append(v2)
-        v1, v2 = v1 + (value - y * VREF) / 7, v2 + k * (3.5 * v1 - y * VREF)
-        if v2 > 0:
-            y = 1
-        elif v2 < 0:
-            y = -1
-    return np.array(bits), np.array(first), np.array(second)
 
 
 def input_noise(x, bits, v1):
