@@ -4,14 +4,7 @@ module model_testbench;
 
     localparam integer COUNT = 32;
 
-    string names [0:COUNT-1] = '{
-        "fs", "vref",
-        "cs1", "cdac1", "ci1", "ng1", "a1", "ugf1", "slew1", "clip1",
-        "cs2", "cdac2", "ci2", "ng2", "a2", "ugf2", "slew2", "clip2",
-        "cmp_offset", "cmp_hysteresis",
-        "trim_code", "trim_w0", "trim_w1", "trim_w2", "trim_w3", "trim_w4",
-        "vos1", "ktc_sigma", "ota_sigma", "ota_flicker", "flicker_low_hz", "seed"
-    };
+    string names [0:COUNT-1];
     real values [0:COUNT-1];
     bit given [0:COUNT-1];
 
@@ -24,6 +17,8 @@ module model_testbench;
     integer trim_code, seed;
     logic [4:0] trim;
 
+    reg [8*1024-1:0] buffer;
+
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     real x = 0.0;
@@ -32,6 +27,48 @@ module model_testbench;
     real v1, v2;
 
     modulator dut (.*);
+
+    // Icarus 12 takes neither an array literal of strings nor $fgets into a string, so the names are
+    // set one by one and lines are read into a vector first.
+    task automatic list_names;
+        names[0] = "fs";
+        names[1] = "vref";
+
+        names[2] = "cs1";
+        names[3] = "cdac1";
+        names[4] = "ci1";
+        names[5] = "ng1";
+        names[6] = "a1";
+        names[7] = "ugf1";
+        names[8] = "slew1";
+        names[9] = "clip1";
+
+        names[10] = "cs2";
+        names[11] = "cdac2";
+        names[12] = "ci2";
+        names[13] = "ng2";
+        names[14] = "a2";
+        names[15] = "ugf2";
+        names[16] = "slew2";
+        names[17] = "clip2";
+
+        names[18] = "cmp_offset";
+        names[19] = "cmp_hysteresis";
+
+        names[20] = "trim_code";
+        names[21] = "trim_w0";
+        names[22] = "trim_w1";
+        names[23] = "trim_w2";
+        names[24] = "trim_w3";
+        names[25] = "trim_w4";
+
+        names[26] = "vos1";
+        names[27] = "ktc_sigma";
+        names[28] = "ota_sigma";
+        names[29] = "ota_flicker";
+        names[30] = "flicker_low_hz";
+        names[31] = "seed";
+    endtask
 
     function automatic integer find(input string name);
         for (int i = 0; i < COUNT; i++)
@@ -58,7 +95,8 @@ module model_testbench;
         if (file == 0)
             $fatal(1, "model: cannot open parameter file %s", path);
         line_number = 0;
-        while ($fgets(line, file)) begin
+        while ($fgets(buffer, file)) begin
+            line = string'(buffer);
             line_number++;
             name = "";
             token = "";
@@ -113,6 +151,8 @@ module model_testbench;
             $fatal(1, "model: no +drive=FILE");
         if (!$value$plusargs("record=%s", record_path))
             $fatal(1, "model: no +record=FILE");
+
+        list_names();
 
         // parameters; the first 18 names are the clock, reference, capacitors and OTAs
         load(params_path);
@@ -177,7 +217,8 @@ module model_testbench;
 
         // one line of the drive a period; the record holds the state that the period starts from
         periods = 0;
-        while ($fgets(line, drive)) begin
+        while ($fgets(buffer, drive)) begin
+            line = string'(buffer);
             periods++;
             rest = "";
             fields = $sscanf(line, "%f %d %s", input_volts, state, rest);
