@@ -6,11 +6,13 @@ apt_packages=()
 command -v ngspice >/dev/null || apt_packages+=(ngspice)
 command -v make >/dev/null || apt_packages+=(make)
 command -v python3 >/dev/null || apt_packages+=(python3 python3-numpy)
+command -v iverilog >/dev/null || apt_packages+=(iverilog)
 if ((${#apt_packages[@]})); then
     apt-get update
     DEBIAN_FRONTEND=noninteractive apt-get install -y "${apt_packages[@]}"
 fi
 python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
+python3 -c "import scipy" 2>/dev/null || python3 -m pip install --quiet scipy
 python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet klayout
 
 if ! command -v signoff >/dev/null; then
@@ -23,4 +25,6 @@ if [ ! -f "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech/ngspice/models/cornerM
 fi
 ngspice --version | head -n 2 | tail -n 1
 python3 -c "import numpy; print('numpy', numpy.__version__)"
+python3 -c "import scipy; print('scipy', scipy.__version__)"
+iverilog -V 2>&1 | head -n 1
 python3 -c "import klayout; print('klayout', klayout.__version__)"
