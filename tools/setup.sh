@@ -26,5 +26,5 @@ fi
 ngspice --version | head -n 2 | tail -n 1
 python3 -c "import numpy; print('numpy', numpy.__version__)"
 python3 -c "import scipy; print('scipy', scipy.__version__)"
-iverilog -V 2>&1 | head -n 1
+iverilog -V 2>&1 | sed -n 1p
 python3 -c "import klayout; print('klayout', klayout.__version__)"
