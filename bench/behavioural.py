@@ -73,9 +73,12 @@ def write_params(path, params):
 
 def write_drive(path, x, chop):
     x = np.asarray(x, dtype=float)
-    chop = np.broadcast_to(np.asarray(chop), x.shape)
     if x.ndim != 1 or len(x) == 0:
         raise ModelError("the drive needs a one-dimensional input of at least one period")
+    try:
+        chop = np.broadcast_to(np.asarray(chop), x.shape)
+    except ValueError:
+        raise ModelError(f"{np.size(chop)} chop states for {len(x)} periods") from None
     if not np.all(np.isfinite(x)):
         raise ModelError("the drive holds an input that is not finite")
     if not np.all((chop == 1) | (chop == -1)):

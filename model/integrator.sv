@@ -58,7 +58,6 @@ module integrator (
 
     // noise sources start from their stationary state
     always @(posedge rst_n) begin : start
-        integer k;
         real corner, sigma;
 
         // The offsets only keep the three draw sequences apart.

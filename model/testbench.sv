@@ -17,7 +17,8 @@ module model_testbench;
     integer trim_code, seed;
     logic [4:0] trim;
 
-    reg [8*1024-1:0] buffer;
+    // A longer line arrives in two pieces and fails as garbled. A wider vector slows every period.
+    reg [8*256-1:0] buffer;
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;

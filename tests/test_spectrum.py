@@ -1,5 +1,7 @@
 """Spectrum of the model's bitstream on outputs and records with a known answer."""
 
+import contextlib
+import io
 import math
 import os
 import subprocess
@@ -97,6 +99,13 @@ class ScriptTest(unittest.TestCase):
         return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
                               stdin=subprocess.DEVNULL)
 
+    def run_main(self, *arguments):
+        """main in this process, which saves the second that a fresh interpreter takes to load scipy."""
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            code = spectrum.main([SCRIPT, *arguments])
+        return subprocess.CompletedProcess(arguments, code, stdout.getvalue(), stderr.getvalue())
+
     def figures(self, stdout):
         return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
 
@@ -125,18 +134,18 @@ class ScriptTest(unittest.TestCase):
 
     def test_short_record(self):
         self.rewrite(lambda lines: lines[:-1])
-        self.assert_fails(self.run_script(self.path))
+        self.assert_fails(self.run_main(self.path))
 
     def test_bit_not_zero_or_one(self):
         self.rewrite(lambda lines: lines[:100] + ["2" + lines[100][1:]] + lines[101:])
-        self.assert_fails(self.run_script(self.path))
+        self.assert_fails(self.run_main(self.path))
 
     def test_not_a_number(self):
         self.rewrite(lambda lines: lines[:100] + ["1 0.01 abc"] + lines[101:])
-        self.assert_fails(self.run_script(self.path))
+        self.assert_fails(self.run_main(self.path))
 
     def test_no_argument(self):
-        done = self.run_script()
+        done = self.run_main()
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 
