@@ -11,7 +11,6 @@ from scipy.signal import windows
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import behavioural  # noqa: E402
 
-FS = 16384
 OSR = 256
 VREF = 0.5
 FULL_SCALE = 0.5
@@ -20,7 +19,8 @@ TONE_BIN = 41
 TONE_AMPLITUDE = 0.25
 LOBE_BINS = 4
 
-# 1 Hz to 32 Hz: the window's DC lobe covers bins 0 to 3, where an offset would read as noise
+# 1 Hz to 32 Hz. The window's DC lobe covers bins 0 to 3, where an offset would read as noise.
+# A drift at bins 1 to 3 (below 1 Hz) still reaches bins 4 to 6 through its own lobe.
 FIRST_BIN = 4
 END_BIN = 128
 
