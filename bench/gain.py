@@ -54,32 +54,39 @@ def rising_edges(time, signal):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def window(time, record, edges, first, period):
-    """The counted window from edges[first]: its v1 reading times, its bits (+1 or -1) and its mean input.
+def window(time, record, edges, first, period, counted=COUNTED_CYCLES):
+    """The counted window from edges[first]: its v1 reading times, its bits (+1 or -1) and its mean sampled input.
 
     v1 is read late in phase 1, when the first integrator holds its end-of-phase-2 value, and each bit
     is read in the middle of the phase 2 that it drives."""
-    last = first + COUNTED_CYCLES
+    last = first + counted
     if first < 0 or last >= len(edges):
         raise RecordError("the record is too short for the counted window")
     readings = edges[first:last + 1] - period / 16
     level = (record["bs"].max() + record["bs"].min()) / 2
     bits = np.where(np.interp(edges[first:last] + period / 4, time, record["bs"]) > level, 1.0, -1.0)
-    input_mean = np.interp(np.linspace(edges[first], edges[last], 257), time, record["vin"]).mean()
+
+    # The input that the window integrates is the one sampled at the end of each phase 1 before it.
+    input_mean = np.interp(readings[:-1], time, record["vin"]).mean()
     return readings, bits, input_mean
 
 
-def estimate(time, record, edges, first, period):
-    """Input estimate over COUNTED_CYCLES phase-2 intervals, starting at edges[first]."""
-    readings, bits, input_mean = window(time, record, edges, first, period)
+def estimate(time, record, edges, first, period, counted=COUNTED_CYCLES):
+    """Input estimate over counted phase-2 intervals, starting at edges[first]."""
+    readings, bits, input_mean = window(time, record, edges, first, period, counted)
     v1_start, v1_end = np.interp(readings[[0, -1]], time, record["v1"])
-    return VREF * bits.mean() + 7 * (v1_end - v1_start) / COUNTED_CYCLES, input_mean
+    return input_estimate(bits, v1_start, v1_end), input_mean
 
 
-def windows(time, record):
+def input_estimate(bits, v1_start, v1_end):
+    """VREF times the bit mean, corrected by the first integrator's change over the window."""
+    return VREF * np.mean(bits) + 7 * (v1_end - v1_start) / len(bits)
+
+
+def windows(time, record, counted=COUNTED_CYCLES):
     """First counted edge of each input polarity, positive first, and the sample period."""
     edges = rising_edges(time, record["clks"])
-    if len(edges) < 2 * (SETTLE_CYCLES + COUNTED_CYCLES) + 2:
+    if len(edges) < 2 * (SETTLE_CYCLES + counted) + 1:
         raise RecordError(f"only {len(edges)} CLKS edges in the record")
     period = float(np.median(np.diff(edges)))
     sign = np.sign(np.interp(edges, time, record["vin"]))
@@ -94,9 +101,36 @@ def windows(time, record):
     return edges, period, starts
 
 
-def gain(time, record, shift=0):
-    edges, period, starts = windows(time, record)
-    (x_pos, vin_pos), (x_neg, vin_neg) = (estimate(time, record, edges, start + shift, period) for start in starts)
+def gain(time, record, shift=0, counted=COUNTED_CYCLES):
+    edges, period, starts = windows(time, record, counted)
+    (x_pos, vin_pos), (x_neg, vin_neg) = (estimate(time, record, edges, start + shift, period, counted)
+                                          for start in starts)
+    return (x_pos - x_neg) / (vin_pos - vin_neg), x_pos, x_neg, vin_pos, vin_neg
+
+
+def period_gain(bits, v1, inputs, counted=COUNTED_CYCLES):
+    """The same gain from a record of one entry a period, as the behavioural model writes it.
+
+    bits[n] is the bit (+1 or -1) applied in period n's phase 2, and v1[n] and inputs[n] are the first
+    integrator's output at the start of period n and the input sampled in it. The windows start
+    SETTLE_CYCLES after the input's sign change, as in the transistor record."""
+    bits, v1, inputs = (np.asarray(values, dtype=float) for values in (bits, v1, inputs))
+    if not (len(bits) == len(v1) == len(inputs)) or not np.all(np.isfinite(np.concatenate([bits, v1, inputs]))):
+        raise RecordError("the period record's columns differ in length or hold a value that is not finite")
+    if np.any(np.abs(bits) != 1):
+        raise RecordError("a bit is not +1 or -1")
+    sign = np.sign(inputs)
+    results = []
+    for polarity in (1, -1):
+        inside = np.nonzero(sign == polarity)[0]
+        if len(inside) == 0 or np.any(np.diff(inside) != 1):
+            raise RecordError("the input does not hold each sign over one run of periods")
+        first = int(inside[0]) + SETTLE_CYCLES
+        last = first + counted
+        if last >= len(bits) or last > inside[-1] + 1:
+            raise RecordError("the record is too short for the counted window")
+        results.append((input_estimate(bits[first:last], v1[first], v1[last]), float(np.mean(inputs[first:last]))))
+    (x_pos, vin_pos), (x_neg, vin_neg) = results
     return (x_pos - x_neg) / (vin_pos - vin_neg), x_pos, x_neg, vin_pos, vin_neg
 
 

@@ -45,7 +45,8 @@ foreach state 1 0
   op
   let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
   let sum_error = (v(sp) + v(sn)) / 2 - v(vcmi)
-  print cm_error sum_error > op_chop$state{}.txt
+  let diff_error = v(sp) - v(sn)
+  print cm_error sum_error diff_error > op_chop$state{}.txt
 
   * loop gain by voltage and current injection, as loop_int1
   alter vbreak_n acmag=0.5
@@ -79,11 +80,11 @@ foreach state 1 0
   alter vrefn acmag=0
 
   * noise densities at the summing nodes and at the outputs
-  noise v(sp,sn) vbreak_p dec 40 100 100meg
+  noise v(sp,sn) vbreak_p dec 40 1 100meg
   setplot previous
   wrdata noise_sum_chop$state{}.dat onoise_spectrum
   setplot const
-  noise v(outp,outn) vbreak_p dec 40 100 100meg
+  noise v(outp,outn) vbreak_p dec 40 1 100meg
   setplot previous
   wrdata noise_out_chop$state{}.dat onoise_spectrum
   setplot const
