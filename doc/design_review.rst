@@ -5,12 +5,13 @@ The plan was reviewed before any circuit was designed, from the specification an
 The table keeps each finding with its failing case, severity, the fix that the design carries, and
 the test or run that covers it now. A second review of the plan added R10 and R11, the review of
 the first cut added R12 to R16, and the extraction of the drawn first integrator added R17. The
-review of the chopped first integrator added R18 and R24 to R27; R19 to R23 belong to the
-behavioural model and the trim controller, which are not built yet, and are added with them.
+review of the chopped first integrator added R18 and R24 to R27, and the behavioural model brought
+R19 to R23 with it. R22 belongs to the trim controller, which is not built yet.
 Figures name the run that made them, and each says whether it comes from a schematic or from the
 extracted first integrator. 'The CI run of c48441a' (and of 44ac2a1 before it) is `bash .ci/run` on
 a fresh clone of that commit, in which every bench that holds the first integrator simulated its
-extraction.
+extraction. 'The CI run of 0444682' is the same for the model, the agreement bench and the
+planted chop fault.
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +28,17 @@ extraction.
      - high
      - Trim top plates sit on the switched top-plate node of Cdac1 (V_CMI in phase 1, summing node in phase 2), shared with Cs1.
      - bench trim at typical: codes -16, -1, 0, +1, +15.
-     - Held: offsets -12.176, -0.597, +0.193, +0.871 and +11.772 mV, monotonic, 0.734 mV a step near code 0 (3.0 % from 0.75 mV over the span), first integrator extracted, CI run of c48441a.
+     - Held: offsets -12.161, -0.582, +0.208, +0.886 and +11.787 mV, monotonic, 0.734 mV a step near code 0 (3.0 % from 0.75 mV over the span), first integrator extracted, CI run of 0444682.
    * - R2
      - Two's complement code on an array whose bits all add.
      - high
      - The 16-unit takes the other reference, weight -16.
      - The same trim sweep.
-     - Held: the span from -16 to +15 is 23.95 mV, 31 steps of 0.773 mV, first integrator extracted, CI run of c48441a.
+     - Held: the span from -16 to +15 is 23.95 mV, 31 steps of 0.773 mV, first integrator extracted, CI run of 0444682.
    * - R3
      - CI CPU time several times over budget.
      - high
-     - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 2 periods to settle and 8 counted a point.
+     - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 4 periods to settle and 4 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
      - Open: in the CI run of b5946d4 the modulator bench took 1674 s, 1663 s and 1697 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 399 s to 469 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.7 minutes on 8 cores, within the 45 minutes but close: the same benches took 46.9 minutes in the CI run of 5abc06f on the same machine (48.2 for c48441a before the offset bench stopped repeating its first point, 42.3 for 44ac2a1 before the chopper). See README.
    * - R4
@@ -117,37 +118,67 @@ extraction.
      - medium
      - The offset and trim benches set the supply, the bench's logic levels, the code and the temperature with alter and option temp. The modulator and reset decks no longer run their transient twice (design notes, "Transient run twice").
      - cpu_s and time_points of every long bench, recorded in the README.
-     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of b5946d4 took 42.7 minutes on 8 cores, within the 45 minutes (46.9 for 5abc06f, whose benches are the same), and the long benches are still over their CPU budget (R3).
+     - Held for the reloads: the offset bench loads its netlist once a sample. The whole CI run of 0444682 took 38.0 minutes on 8 cores with the model and agreement benches, within the 45 minutes (42.7 for b5946d4 without them), and the long benches are still over their CPU budget (R3).
    * - R17
      - The drawn trim unit is larger than its MIM: each 1.15 um unit carries about 0.8 fF of top-plate wiring, so the step read 0.975 mV near code 0 and 1.017 mV over the span on the extracted block.
      - high
      - Cs1, Cdac1 and the Ci1 unit are 35.6 um squares (1.91 pF), so that one drawn unit is a 0.75 mV step (design notes, "Trim unit on the drawn block").
      - bench trim on the extracted first integrator, rows trim_step and trim_monotonic.
-     - Held: 0.734 mV near code 0 and 0.773 mV over the span, 3.0 % from 0.75 mV, first integrator extracted, CI run of c48441a.
+     - Held: 0.734 mV near code 0 and 0.773 mV over the span, 3.0 % from 0.75 mV, first integrator extracted, CI run of 0444682.
    * - R18
      - The first OTA's output pulled up hard and down weakly: at the start of each phase 2 both outputs sat high for about 200 ns and Ci1 carried the step to the summing nodes, so reset_common_mode read 93.8 mV at slow_cold (CI run of 44ac2a1, extracted).
      - medium
      - A 2 pF MIM across each floating class-AB pair (XCab1, XCab2, gb to ga) makes the NMOS gate follow the PMOS gate in a step; the hump fell from +77.4 mV to +16.8 mV (schematic). Resizing the output NMOS (with its replica and the sinks in the first attempt) was tried four ways and not kept (design notes, "Output pull-down").
      - reset_common_mode at slow_cold; the margins, loop rows and power at every corner.
-     - Open: 40.8 mV at slow_cold, extracted, CI run of c48441a (93.8 mV in that of 44ac2a1). A dip in the first 15 ns of phase 2 from the two 0.3 um top-plate switches now sets the figure; the row is in signoff/pending with its attempts.
+     - Open: 40.8 mV at slow_cold, extracted, CI runs of c48441a and 0444682 (93.8 mV in that of 44ac2a1). A dip in the first 15 ns of phase 2 from the two 0.3 um top-plate switches now sets the figure; the row is in signoff/pending with its attempts.
+   * - R19
+     - An offset in the model reads as noise: with 65,536 periods under a Blackman-Harris window a DC level fills bins 0 to 3, and 0.142 mV counted from bin 1 adds 100 uV against a 14 uV floor (65.0 dB against 82.4 dB by the loop equations).
+     - high
+     - bench/spectrum.py removes the record's mean (printed as the model's offset) and counts noise from bin 4 (1 Hz) to 32 Hz; the model bench's 1/f fit starts at 1 Hz.
+     - tests/test_spectrum.py (0.142 mV added to a record moves its noise by less than 1e-6) and tests/test_model.py (0.2 mV at the model's input with the circuit's noise moves the SNDR by 0.07 dB).
+     - Held. On the noiseless ideal loop the same 0.2 mV moves the SNDR by 1.96 dB through the loop's pattern noise, a listed miss (design notes, "Model test misses"), and a drift below 1 Hz still leaks into bins 4 and 5.
+   * - R20
+     - A model built with k = 1 clips its second integrator: clipped at +/-0.5 V it gives 75.8 dB and 21,734 of 65,536 bits differ from the unclipped loop.
+     - high
+     - The model keeps k = 1/3 as drawn (Cs2, Cdac2 and Ci2 read from the netlist) and clips v2 at the swing that its own integrator run gives (clip2 1.125 V, 1.014 V and 1.294 V differential at typical, slow_cold and fast_hot, CI run of 0444682).
+     - tests/test_model.py: k = 1 and k = 1/3 give the same bits on the unclipped ideal loop; k = 1 clipped at 0.5 V changes 21,734 bits and reads 75.5 dB.
+     - Held: the model's v2 peaks at 0.338 V at -6 dBFS (CI run of 0444682).
+   * - R21
+     - Every noise source could silently be zero, because $dist_normal takes and returns integers.
+     - medium
+     - Every source draws with a standard deviation of 1,000,000 and is scaled by sigma times 1e-6, each from a seed of its own.
+     - tests/test_model.py: each source's whole-record variance (0.999 of sigma squared for kT/C, 1.004 for the OTA's white noise), the OTA's white noise in band (0.95 of its estimate), the 1/f source above the band (0.946).
+     - Held for the draws. The in-band test within 10 % from one record fails for kT/C (0.607, seed 1) and for the 1/f source (0.877), because one record scatters by about 15 %; both stay in as listed misses (design notes, "Model test misses").
+   * - R22
+     - The trim controller's DONE window passes offsets past the range, and the drawn steps are not uniform.
+     - medium
+     - Belongs to the trim controller, which is not built yet. The model carries each trim bit's weight (trim_w0 to trim_w4) for the controller's bench.
+     - The controller's bench, with the controller.
+     - Open: the controller is not built.
+   * - R23
+     - The agreement bench's transistor run would push CI past 45 minutes.
+     - medium
+     - The agreement record is 16 settling and 32 counted periods a polarity, 98.2 periods with its release against the modulator bench's 295.6. The offset, trim and chop benches count 4 periods from the fourth CLKS rise instead of 8 from the second, with 17 % fewer time points (design notes, "Offset reading after reset").
+     - CPU and time points of every long bench in the README, and the CI run's wall time.
+     - Held: the whole CI run of 0444682 took 38.0 minutes on 8 cores. The agreement's transistor runs took 1375 s of CPU (458, 452 and 465 s) and the offset bench 9331 s against 13,018 s in the CI run of b5946d4; every long bench ran all its periods at every corner and sample with the loop rows met.
    * - R24
      - The first OTA's flicker noise was far over the budget: 33 uV, 23 uV and 70 uV from 1 Hz to 32 Hz at its input (typical, slow_cold, fast_hot, extracted), 67.6 dB by the loop equations.
      - high
      - The first OTA is chopped at fs/2: an input chopper of four NMOS switches at V_CMI between the summing nodes and the OTA's gates, an output chopper of four transmission gates between the OTA and OUTP, OUTN, and CH, CHB from a toggle flip-flop in the clock generator, break before make (README, the chopper paragraph).
-     - chop_rejection (5 mV in series with one OTA gate), the chop rows of the clock generator, offset_untrimmed; model_sndr belongs to the model.
-     - Held: 5 mV in series with one OTA gate moves the offset by 0.3, 6.4 and 2.2 uV (typical, slow_cold, fast_hot), extracted, CI run of c48441a; the untrimmed offset over the 30 samples fell from 3.3 mV to 0.41 mV at most.
+     - chop_rejection (5 mV in series with one OTA gate), the chop rows of the clock generator, offset_untrimmed, model_sndr, and the planted fault of a chop flip-flop fed from its own Q.
+     - Held: 5 mV in series with one OTA gate moves the offset by 0.3, 6.7 and 2.2 uV (typical, slow_cold, fast_hot), extracted, CI run of 0444682; the untrimmed offset over the 30 samples fell from 3.3 mV to 0.38 mV at most. The model gives 83.0, 84.1 and 81.5 dB, and 71.2, 72.2 and 70.0 dB with the chopper stuck (planted fault), CI run of 0444682.
    * - R25
      - The OTA's white noise, sampled over the loop's bandwidth, folds into the band: 164 uV, 142 uV and 203 uV a sample at the summing nodes (extracted, before the chopper), about 22 uV and 27 uV in band at the input at typical and fast_hot.
      - high
      - The noise bench estimates the in-band noise from .noise and kT/C, with the noise gain read from the extraction; the dominant devices were found with noiseless copies of the kit's models before sizing. The floating branch is bypassed to the first-stage outputs (2 pF), Cc is 10 pF, Rz 104 kohm, the pair smaller and its tail and sinks larger (design notes, "First loop noise" and "First loop noise on the extraction").
-     - inband_noise_circuit at every corner; settling_int1 at slow_cold; model_sndr and the noise stretch row belong to the model.
-     - Held: 12.5, 10.9 and 14.9 uV (typical, slow_cold, fast_hot) against 16 uV, noise gain 2.41, 2.39 and 2.46, extracted, CI run of c48441a; the step of settle_int1 settles to 0.0009 % at slow_cold. Open for the model: the switches' phase-2 noise above ten times the unity-gain frequency is left out of the estimate (design notes, "First loop noise").
+     - inband_noise_circuit at every corner; settling_int1 at slow_cold; model_sndr and the noise stretch row.
+     - Held: 12.5, 10.9 and 14.9 uV (typical, slow_cold, fast_hot) against 16 uV, noise gain 2.41, 2.39 and 2.46, extracted, CI run of c48441a; the step of settle_int1 settles to 0.0009 % at slow_cold. The model injects the same estimate, and its spectrum reads 12.49, 11.07 and 14.91 uV in band for 83.0, 84.1 and 81.5 dB (CI run of 0444682). The switches' phase-2 noise above ten times the unity-gain frequency is still left out (design notes, "First loop noise"), and the stretch row (11 uV at typical) is not met.
    * - R26
      - A model noise source fitted to the density would be 17 dB too quiet.
      - high
-     - Belongs to the behavioural model, which is not built yet; the noise bench prints the sampled variance a sample (sum_chop*_uv) that the model is to carry.
-     - A model test, with the model.
-     - Open: the model is not built.
+     - The model's white OTA term a period carries the sampled variance at the summing nodes (ota_sigma, 75.0 uV at typical), times the noise gain and the chop state, and its 1/f part is fitted to the .noise density below fs/2.
+     - tests/test_model.py: a run with only the OTA's white noise reproduces the estimate within 1 dB (-0.23 dB) and misses it with sigma doubled (+5.8 dB); the model bench's spectrum against its estimate.
+     - Held: 12.49 uV in band against the 12.48 uV estimate at typical, 11.07 against 10.90 at slow_cold and 14.91 against 14.91 at fast_hot, CI run of 0444682.
    * - R27
      - The chop flip-flop might switch outside the step guard's 200 ns after each CLK rising edge.
      - medium

@@ -55,24 +55,26 @@ make, while the summing nodes see only Ci1 and the OTA's gates, so a chop edge i
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit c48441a, whose
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 0444682, whose
 `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
 signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the three corners of the
 specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot:
 ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout in
 every bench that holds it (9418 fF of wiring capacitance and the drawn devices), and every other
 block from its schematic. signoff prints these rows as "on the schematic" because the other blocks
-are schematics. Rows that are not met yet are listed in `signoff/pending` with their reasons.
+are schematics. The model rows come from the behavioural model, with its parameters from
+transistor runs at the same corner. Rows that are not met yet are listed in `signoff/pending` with
+their reasons.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99949 | 0.99956 | 0.99918 | modulator | met |
+| gain_typical, gain | 0.98 to 1.02 | 0.99963 | 0.99947 | 0.99925 | modulator | met |
 | power | at most 5 uW, typical | 3.523 uW | 2.057 uW | 6.463 uW | modulator | met (typical only) |
 | phase_margin_int1, worse chop state | at least 55 deg | 86.6 | 79.5 | 88.8 | loop_int1 | met |
 | phase_margin_int2 | at least 55 deg | 89.0 | 87.9 | 90.3 | loop_int2 | met |
 | bias_startup | at most 200 us | 6.04 | 7.39 | 5.00 | startup | met |
-| offset_trimmed, 10 samples | at most 1.0 mV | 0.12 to 0.41 | 0.11 to 0.36 | 0.11 to 0.48 | offset | met |
-| offset_untrimmed, 10 samples | reported | +0.09 to +0.35 | +0.04 to +0.30 | +0.11 to +0.41 | offset | stretch |
+| offset_trimmed, 10 samples | at most 1.0 mV | 0.19 to 0.38 | 0.17 to 0.35 | 0.18 to 0.43 | offset | met |
+| offset_untrimmed, 10 samples | reported | +0.15 to +0.33 | +0.08 to +0.29 | +0.18 to +0.38 | offset | stretch |
 | loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.177 | 0.178 | 0.175 | modulator | met |
 | loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.316 | 0.312 | 0.351 | modulator | met |
 | loop: bit density error (project row) | at most 0.03 | 0.0079 | 0.0079 | 0.0002 | modulator | met |
@@ -82,19 +84,24 @@ are schematics. Rows that are not met yet are listed in `signoff/pending` with t
 | common-mode loop margin, first and second integrator (project rows) | at least 55 deg | 85.3, 89.5 | 79.1, 89.1 | 87.3, 90.5 | cmfb_int1, cmfb_int2 | met |
 | first loop's in-band noise at the input, an estimate from .noise and kT/C (project row) | at most 16 uV | 12.48 | 10.90 | 14.91 | noise | met |
 | first integrator's phase-2 step, error at the end of phase 2 (project row) | at most 0.1 % | | 0.0009 % | | settle_int1 | met |
-| chop rejection: offset shift for 5 mV at one OTA gate (project row) | at most 100 uV | 0.3 | 6.4 | 2.2 | chop | met |
+| chop rejection: offset shift for 5 mV at one OTA gate (project row) | at most 100 uV | 0.3 | 6.7 | 2.2 | chop | met |
 | chop period error, break before make, delay after CLK (project rows) | at most 1 %, at least 5 ns, at most 200 ns | 0.00001 %, 14 ns, 46 ns | 0.00001 %, 16 ns, 72 ns | 0.00001 %, 11 ns, 36 ns | clockgen | met |
 | chop state after reset (project row) | 1 | 1 | 1 | 1 | clockgen | met |
 | trim step against 0.75 mV (project row) | at most 10 % | 0.734 mV near code 0, 0.773 mV over the span, 3.0 % | | | trim | met |
-| trim transfer, monotonic (project row) | rising with the code | -12.176, -0.597, +0.193, +0.871, +11.772 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
+| trim transfer, monotonic (project row) | rising with the code | -12.161, -0.582, +0.208, +0.886, +11.787 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
 | reset common mode, OTA1 input (project row) | at most 10 mV | | 40.8 mV | | reset | open |
 | bias settled, V_CMI window (project rows) | +/-5 %, 200 mV to 300 mV | 0.0002 %, 250.6 mV | 0.0001 %, 256.1 mV | -0.0002 %, 230.3 mV | startup | met |
 | clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 32, 14 ns | 26, 10 ns | clockgen | met |
 | clock reset: phase 1 held, ends first after release (project row) | 1 | 1 | 1 | 1 | clockgen | met |
 | comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 70.9 ns | 0, 82.7 ns | 0, 69.3 ns | comparator | met |
+| model_sndr, -6 dBFS at 10.25 Hz (behavioural model) | at least 78 dB | 83.02 dB | 84.06 dB | 81.48 dB | model | met |
+| model_sndr_stretch (behavioural model) | at least 84 dB | 83.02 dB | 84.06 dB | 81.48 dB | model | stretch, met at slow_cold only |
+| inband_noise_stretch, an estimate from .noise and kT/C | at most 11 uV, typical | 12.48 uV | | | model | stretch, not met |
+| model_gain_agreement: model gain against the transistors' | at most 1 % | 0.042 % (0.99987 against 0.99945) | 0.067 % (0.99991 against 0.99924) | 0.094 % (0.99979 against 0.99886) | agreement | met |
 
 The planted bias start-up fault (the start-up capacitor taken to VDD) was caught by bias_startup
-in the same run, and the planted layout fault by LVS.
+in the same run, the planted layout fault by LVS, and the planted chop fault (the chop flip-flop
+fed from its own Q, so that CH never toggles) by model_sndr, which fell to 71.2, 72.2 and 70.0 dB (typical, slow_cold, fast_hot).
 
 The modulator bench shows that the loop works, not only that it ran. bench/loopcheck.py reads
 the same record as the gain calculation and compares it with the ideal loop: v1 at the end of
@@ -114,8 +121,8 @@ The noise row is the circuit's share of the noise budget: the summing nodes' .no
 first integrator's phase-2 network, integrated from 1 kHz to ten times the loop's unity-gain
 frequency (sampled noise a period), times the noise gain over the root of the OSR, with 4 kT / (Cs1
 OSR) for phase 1. The noise gain (2.41, 2.39 and 2.46) and Cs1 are read from the extracted block
-itself. It is an estimate from .noise and kT/C, not a spectrum; the model that turns it into SNDR
-is not built yet (design notes, "First loop noise" and "First loop noise on the extraction").
+itself. It is an estimate from .noise and kT/C, not a spectrum; the behavioural model turns it into SNDR
+(below; design notes, "First loop noise" and "First loop noise on the extraction").
 
 The loop benches hold each integrator in one phase with bench sources and break its loop at the
 pins that the level above joins: the OTA's gates for the differential loops, and the CMFB pair's
@@ -124,6 +131,51 @@ injection at the break. The first integrator's loop benches hold CH at each leve
 take the worse. The operating points of hold_int1, cmfb_int1, hold_int2 and cmfb_int2 converged
 only through ngspice's transient fallback in some analyses, which signoff notes in the run.
 Crossed corners are run outside CI and recorded in doc/crossings.rst.
+
+### Behavioural model
+
+model/ holds the modulator as real-number SystemVerilog, one block a file, run in Icarus Verilog one
+sample period a step. Each integrator is the delaying difference equation with the OTA's finite
+gain, exponential settling over half a period with a slew limit, and clipping at its swing. The
+first one multiplies its OTA's offset and noise by the chop state, the second is scaled by k = 1/3
+as drawn, and the comparator has an offset and a hysteresis. kT/C and the first OTA's noise come
+from seeded sources: a white sequence a period with the sampled variance of the summing nodes, and
+a bank of first-order sections for the 1/f part below fs/2.
+
+The model bench (bench/model.py) takes every parameter from transistor runs at its own corner,
+through the same header and netlist that signoff gives every bench. The noise bench's deck gives
+the first OTA's DC gain, the first loop's unity-gain frequency, the noise gain, the sampled noise a
+period and, from the summing nodes' density below fs/2, the 1/f coefficient, all on the extracted
+block. Transients of each integrator give its slew rate and swing, the second integrator's loop
+bench its gain and bandwidth, and a short run of the clock generator after reset the chop
+sequence, so a chopper that stops toggling shows in the model. Cs, Cdac, Ci and the trim units are
+read from the netlist (the extraction for the first integrator). The spectrum takes 65,536 periods
+of a -6 dBFS tone at 10.25 Hz, removes the mean, applies a Blackman-Harris window and counts noise
+and distortion from 1 Hz to 32 Hz. The printed noise_uv is the estimate from .noise and kT/C that
+the model injects, and the spectrum's own in-band noise reads within 0.2 uV of it at each corner.
+
+The parameters of the CI run of 0444682:
+
+| Parameter | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|
+| OTA1 DC gain, gates to outputs | 5136 | 7129 | 3311 | noise deck, extracted |
+| first loop's unity-gain frequency | 80.9 kHz | 66.3 kHz | 101.3 kHz | noise deck, extracted |
+| noise gain ng1 | 2.414 | 2.391 | 2.458 | noise deck, extracted |
+| sampled OTA noise a period at the summing nodes | 75.0 uV | 66.6 uV | 88.9 uV | noise deck, extracted |
+| 1/f coefficient K at the summing nodes | 1.11e-10 V2 | 0.88e-10 V2 | 1.37e-10 V2 | noise deck, extracted |
+| kT/C a period, input-referred | 83.9 uV | 71.2 uV | 95.3 uV | 4 kT / Cs1, Cs1 from the noise deck |
+| first integrator's slew rate and swing, differential | 1.97 V/us, 1.198 V | 1.18 V/us, 1.080 V | 1.79 V/us, 1.313 V | bench/model_int1.sp, extracted |
+| second loop's DC gain and unity-gain frequency | 625, 25.0 kHz | 513, 20.8 kHz | 755, 31.4 kHz | loop_int2 deck, schematic |
+| second integrator's slew rate and swing, differential | 1.17 V/us, 1.125 V | 1.05 V/us, 1.014 V | 1.27 V/us, 1.294 V | bench/model_int2.sp, schematic |
+| Cs1, Cdac1, Ci1 | 1.920, 1.920, 13.48 pF | | | extracted netlist, nominal MIM |
+| trim bits 0 to 4 | +0.700, +1.627, +3.008, +6.351, -12.491 mV | | | extracted netlist |
+| chop sequence after reset | -1, +1, -1, +1, ... | same | same | bench/model_chop.sp, schematic |
+| comparator offset and hysteresis | 0.5 mV, 1 mV | same | same | bound from the comparator bench |
+
+The agreement bench runs the whole modulator on transistors for 16 settling and 32 counted periods
+at each of +0.25 V and -0.25 V, and the model, with its noise off as the transistors' is in a
+transient, over the same windows. bench/gain.py takes both gains, from the transient record and
+from the model's record of one entry a period.
 
 ### The drawn first integrator
 
@@ -141,7 +193,7 @@ by device name and the layout's own choices. The input chopper ends the NMOS swi
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
 stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
-signoff/integrator1.toml judges the block alone. In the CI run of c48441a:
+signoff/integrator1.toml judges the block alone. In the CI run of 0444682:
 
 | Check | Result |
 |---|---|
@@ -155,38 +207,36 @@ signoff/integrator1.toml judges the block alone. In the CI run of c48441a:
 ### Run time
 
 The long benches print their CPU time and time points (cpu_s, time_points). In the CI run of
-b5946d4, which differs from c48441a in the offset bench, comments and text, and gave the same
-figures in every row of both configurations:
+0444682:
 
 | Bench | CPU a run | Time points a run | Runs |
 |---|---|---|---|
-| modulator | 1674 s, 1663 s, 1697 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
-| offset | 399 s to 469 s a sample, 13,018 s in all | 58,736 to 66,838 | 30 |
-| trim | 260 s | 35,723 | 1 |
-| reset | 240 s | 32,891 | 1 |
-| chop | 105 s to 108 s | 14,121 to 14,455 | 3 |
+| modulator | 1411 s, 1398 s, 1430 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
+| agreement, transistor run | 458 s, 452 s, 465 s | 63,321, 60,938, 64,534 | 3 |
+| offset | 304 s to 348 s a sample, 9331 s in all | 48,386 to 54,956 | 30 |
+| trim | 180 s | 29,422 | 1 |
+| reset | 206 s | 32,891 | 1 |
+| chop | 72 s to 75 s | 11,626 to 11,894 | 3 |
 
-The whole `bash .ci/run` took 42.7 minutes of wall time on 8 cores, within the 45 minutes that CI
-may take, of which the sign-off's spec check of rufsigmadelta took 2537 s and its transient benches
-18,977 s of CPU. The same benches took 21,144 s of CPU and 46.9 minutes in the CI run of 5abc06f on
-the same machine, whose only other differences are comments and text, so runs here differ by about
-10 % and this one is close to the limit. The run of c48441a took 48.2 minutes, and that of 44ac2a1,
-before the chopper, 42.3. Since 44ac2a1 the chop bench, a second chop state in each of the first
-integrator's loop benches, and the noise and settling benches have come in. The offset bench now
-copies its first point when the rounded code is 0 instead of running it again (28 of the 30
-samples), which gave back 1030 s of CPU between the runs of c48441a and 5abc06f. The modulator bench
-still costs about 4.6 times the 6 CPU minutes a corner that were planned, and the offset bench about
-3.6 times the 2 a sample. The step guard in bench/sources.spi is most of the difference. It keeps
-every step under 2 ns for 200 ns after each CLK edge, and it triples the time points, but without it
-the kit's PSP models let Newton's iterate run away there and the transient stops (design notes,
-"Modulator transient stops"). Two lighter guards each stopped a run that this one runs through
-(design notes, "Step guard cost"), so the cost stays until the circuits themselves are safe at the
-simulator's own steps.
+The whole `bash .ci/run` took 38.0 minutes of wall time on 8 cores, within the 45 minutes that CI
+may take, and the sign-off's spec check of rufsigmadelta took 2168 s. The agreement bench's
+transistor runs added 1375 s of CPU. The offset, trim and chop benches now count 4 periods from the
+fourth CLKS rise instead of 8 from the second, which took 17 % of their time points away (design
+notes, "Offset reading after reset"); the offset bench used 9331 s against 13,018 s in the CI run
+of b5946d4. In hand runs the model bench took about a minute a corner, most of it in its transistor
+runs, and one Icarus run of 65,536 periods about 2 s. The CPU figures of this run are about 15 %
+below those of b5946d4 for the same time points (the modulator 1411 s against 1674 s at
+typical), so runs on this machine still differ by that much. The modulator bench still costs about
+four times the 6 CPU minutes a corner that were planned, and the step guard in bench/sources.spi
+is most of it. It keeps every step under 2 ns for 200 ns after each CLK edge and triples the time
+points, but without it the kit's PSP models let Newton's iterate run away there and the transient
+stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a run that this
+one runs through (design notes, "Step guard cost").
 
 ## Running it
 
 The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 kit under
-`PDK_ROOT`, GNU make and Python 3 with numpy and the klayout module. Only a `signoff` run whose last line is
+`PDK_ROOT`, Icarus Verilog, GNU make and Python 3 with numpy, scipy and the klayout module. Only a `signoff` run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in
 `signoff/pending`.
 
@@ -205,7 +255,8 @@ make crossings     # each block's shortest bench at four crossed corners, outsid
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
-| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py) and the run statistics (bench/runstats.py) |
+| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py), the run statistics (bench/runstats.py), the model and agreement benches (bench/model.py, bench/agreement.py), the model's runner (bench/behavioural.py) and its spectrum (bench/spectrum.py) |
+| model/ | the behavioural model in real-number SystemVerilog: integrator, comparator, modulator and the testbench that reads its parameters and stimulus |
 | layout/ | the first integrator's layout script (klayout.db) and the script that draws its picture |
 | signoff/ | sign-off configurations of the modulator and of the drawn first integrator, the copies of the locked limits, and the list of open items |
 | crossings/ | configuration of the crossed corners, run by `make crossings` |
