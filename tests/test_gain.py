@@ -6,6 +6,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path[:0] = [os.path.join(HERE, "cases"), os.path.join(HERE, "..", "bench")]
 
@@ -52,6 +54,24 @@ class GainTest(unittest.TestCase):
         gain_record.write(self.path, applied=-0.25)
         self.assertLess(abs(gain.gain(*gain.read_record(self.path))[0] + 1), 1e-6)
 
+    def test_input_is_taken_where_it_is_sampled(self):
+        # The input pins dip while Cs1 charges early in phase 1; only the sampled level may count.
+        gain_record.write(self.path)
+
+        def dip(lines):
+            changed = []
+            for line in lines:
+                fields = line.split()
+                if abs((float(fields[0]) / gain_record.PERIOD) % 1 - 0.001) < 1e-6:
+                    fields[7] = "0.0"
+                changed.append(" " + " ".join(fields) + "\n")
+            return changed
+
+        self.rewrite(dip)
+        value, x_pos, x_neg, vin_pos, vin_neg = gain.gain(*gain.read_record(self.path))
+        self.assertLess(abs(value - 1), 1e-6)
+        self.assertLess(abs(vin_pos - 0.25), 1e-9)
+
     def test_script_prints_gain(self):
         gain_record.write(self.path)
         done = self.run_script(self.path)
@@ -94,6 +114,43 @@ class GainTest(unittest.TestCase):
         done = self.run_script(self.path)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("gain =", done.stdout)
+
+
+class PeriodGainTest(unittest.TestCase):
+    """The gain from a record of one entry a period, as the behavioural model writes it."""
+
+    def record(self, level=0.25, applied=None, periods=97, positive=48):
+        applied = level if applied is None else applied
+        shown = np.where(np.arange(periods) < positive, level, -level)
+        seen = np.where(np.arange(periods) < positive, applied, -applied)
+        v1, v2, y = gain_record.loop(seen)
+        return y, v1[:-1], shown
+
+    def test_known_gain(self):
+        value, x_pos, x_neg, vin_pos, vin_neg = gain.period_gain(*self.record(), counted=32)
+        self.assertLess(abs(value - 1), 1e-9)
+        self.assertLess(abs(x_pos - 0.25) + abs(x_neg + 0.25), 1e-9)
+
+    def test_gain_error(self):
+        self.assertLess(abs(gain.period_gain(*self.record(applied=0.245), counted=32)[0] - 0.98), 1e-9)
+
+    def test_window_is_sensitive_to_one_bit(self):
+        bits, v1, inputs = self.record(level=0.19)
+        delayed = np.concatenate([[bits[0]], bits[:-1]])
+        self.assertGreater(abs(gain.period_gain(delayed, v1, inputs, counted=32)[0] - 1), 0.01)
+
+    def test_bad_records_fail(self):
+        bits, v1, inputs = self.record()
+        with self.assertRaises(gain.RecordError):
+            gain.period_gain(bits * 0.5, v1, inputs, counted=32)
+        with self.assertRaises(gain.RecordError):
+            gain.period_gain(bits[:-1], v1, inputs, counted=32)
+        with self.assertRaises(gain.RecordError):
+            gain.period_gain(*self.record(periods=96), counted=32)
+        v1 = v1.copy()
+        v1[10] = np.nan
+        with self.assertRaises(gain.RecordError):
+            gain.period_gain(bits, v1, inputs, counted=32)
 
 
 if __name__ == "__main__":
