@@ -219,7 +219,8 @@ The long benches print their CPU time and time points (cpu_s, time_points). In t
 | chop | 72 s to 75 s | 11,626 to 11,894 | 3 |
 
 The whole `bash .ci/run` took 38.0 minutes of wall time on 8 cores, within the 45 minutes that CI
-may take, and the sign-off's spec check of rufsigmadelta took 2168 s. The agreement bench's
+may take, and the sign-off's spec check of rufsigmadelta took 2168 s. The CI run of 0b2b23e, which
+adds only unit tests, gave the same value in every row in 38.1 minutes. The agreement bench's
 transistor runs added 1375 s of CPU. The offset, trim and chop benches now count 4 periods from the
 fourth CLKS rise instead of 8 from the second, which took 17 % of their time points away (design
 notes, "Offset reading after reset"); the offset bench used 9331 s against 13,018 s in the CI run
