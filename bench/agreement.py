@@ -16,7 +16,7 @@ import runstats  # noqa: E402
 from margin import RecordError  # noqa: E402
 
 COUNTED_CYCLES = 32
-LEVEL_V = 0.25
+LEVEL_V = gain.INPUT_MV * 1e-3
 
 # The transistor record's input changes sign after 48 sampled periods; the model's does the same,
 # and runs to the negative window's last v1 reading.
@@ -39,16 +39,12 @@ def main():
         model.simulate("agreement.sp", folder, ["agreement.dat"])
         circuit, _, _, vin_pos, vin_neg = gain.gain(*gain.read_record(os.path.join(folder, "agreement.dat")),
                                                     counted=COUNTED_CYCLES)
+        gain.check_levels(vin_pos, vin_neg)
         modelled = model_gain(folder, params, notes["chop"])
         with open(os.path.join(folder, "agreement.log"), errors="replace") as stream:
             seconds, points = runstats.stats(stream.read())
     except (model.BenchError, RecordError, gain.RecordError, behavioural.ModelError, OSError, ValueError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)
-        return 1
-
-    if max(abs(vin_pos - LEVEL_V), abs(vin_neg + LEVEL_V)) * 1e3 > gain.INPUT_TOLERANCE_MV:
-        print(f"agreement.py: INP - INN is {vin_pos * 1e3:.2f} mV and {vin_neg * 1e3:.2f} mV, "
-              f"not +/-{LEVEL_V * 1e3:g} mV", file=sys.stderr)
         return 1
     print("gain_circuit is the transistor modulator's (first integrator extracted), gain_model the behavioural model's,")
     print(f"both from {COUNTED_CYCLES} counted periods a polarity after {gain.SETTLE_CYCLES} to settle.")

@@ -83,6 +83,25 @@ def input_estimate(bits, v1_start, v1_end):
     return VREF * np.mean(bits) + 7 * (v1_end - v1_start) / len(bits)
 
 
+def polarity_runs(sign):
+    """First and last index of each input polarity's run, positive first."""
+    runs = []
+    for polarity in (1, -1):
+        inside = np.nonzero(sign == polarity)[0]
+        if len(inside) == 0:
+            raise RecordError(f"no sample with a {'positive' if polarity > 0 else 'negative'} input")
+        if np.any(np.diff(inside) != 1):
+            raise RecordError("the input changes sign more than once")
+        runs.append((int(inside[0]), int(inside[-1])))
+    return runs
+
+
+def check_levels(vin_pos, vin_neg):
+    """The two points must be the -6 dBFS levels, +/-0.25 V across INP and INN."""
+    if max(abs(vin_pos * 1e3 - INPUT_MV), abs(vin_neg * 1e3 + INPUT_MV)) > INPUT_TOLERANCE_MV:
+        raise RecordError(f"INP - INN is {vin_pos * 1e3:.2f} mV and {vin_neg * 1e3:.2f} mV, not +/-{INPUT_MV:g} mV")
+
+
 def windows(time, record, counted=COUNTED_CYCLES):
     """First counted edge of each input polarity, positive first, and the sample period."""
     edges = rising_edges(time, record["clks"])
@@ -90,14 +109,7 @@ def windows(time, record, counted=COUNTED_CYCLES):
         raise RecordError(f"only {len(edges)} CLKS edges in the record")
     period = float(np.median(np.diff(edges)))
     sign = np.sign(np.interp(edges, time, record["vin"]))
-    starts = []
-    for polarity in (1, -1):
-        inside = np.nonzero(sign == polarity)[0]
-        if len(inside) == 0:
-            raise RecordError(f"no CLKS edge with a {'positive' if polarity > 0 else 'negative'} input")
-        if np.any(np.diff(inside) != 1):
-            raise RecordError("the input changes sign more than once")
-        starts.append(int(inside[0]) + SETTLE_CYCLES)
+    starts = [first + SETTLE_CYCLES for first, _ in polarity_runs(sign)]
     return edges, period, starts
 
 
@@ -119,15 +131,11 @@ def period_gain(bits, v1, inputs, counted=COUNTED_CYCLES):
         raise RecordError("the period record's columns differ in length or hold a value that is not finite")
     if np.any(np.abs(bits) != 1):
         raise RecordError("a bit is not +1 or -1")
-    sign = np.sign(inputs)
     results = []
-    for polarity in (1, -1):
-        inside = np.nonzero(sign == polarity)[0]
-        if len(inside) == 0 or np.any(np.diff(inside) != 1):
-            raise RecordError("the input does not hold each sign over one run of periods")
-        first = int(inside[0]) + SETTLE_CYCLES
+    for run_first, run_last in polarity_runs(np.sign(inputs)):
+        first = run_first + SETTLE_CYCLES
         last = first + counted
-        if last >= len(bits) or last > inside[-1] + 1:
+        if last >= len(bits) or last > run_last + 1:
             raise RecordError("the record is too short for the counted window")
         results.append((input_estimate(bits[first:last], v1[first], v1[last]), float(np.mean(inputs[first:last]))))
     (x_pos, vin_pos), (x_neg, vin_neg) = results
@@ -143,9 +151,10 @@ def main(argv):
         return 1
     print(f"vin_pos_mv = {vin_pos * 1e3:.4f}")
     print(f"vin_neg_mv = {vin_neg * 1e3:.4f}")
-    # The two points must be the -6 dBFS levels, +/-0.25 V across INP and INN.
-    if max(abs(vin_pos * 1e3 - INPUT_MV), abs(vin_neg * 1e3 + INPUT_MV)) > INPUT_TOLERANCE_MV:
-        print(f"gain.py: INP - INN is {vin_pos * 1e3:.2f} mV and {vin_neg * 1e3:.2f} mV, not +/-{INPUT_MV:g} mV", file=sys.stderr)
+    try:
+        check_levels(vin_pos, vin_neg)
+    except RecordError as error:
+        print(f"gain.py: {error}", file=sys.stderr)
         return 1
     print(f"x_pos_mv = {x_pos * 1e3:.4f}")
     print(f"x_neg_mv = {x_neg * 1e3:.4f}")

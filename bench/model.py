@@ -15,7 +15,7 @@ sys.path.insert(0, BENCH)
 import behavioural  # noqa: E402
 import spectrum  # noqa: E402
 from margin import RecordError, case_figures, read_table  # noqa: E402
-from noise import BOLTZMANN, inband, read_density, state_figures  # noqa: E402
+from noise import BOLTZMANN, chop_states, read_density  # noqa: E402
 
 FS = 16384.0
 OSR = 256
@@ -239,16 +239,6 @@ def fit_flicker(frequency, density, high=FS / 2):
     return max(float(flicker), 0.0), max(float(white), 0.0)
 
 
-def read_values(path):
-    """name = number lines that a deck printed into a file."""
-    try:
-        with open(path) as stream:
-            lines = [line.split("=") for line in stream if "=" in line]
-        return {name.strip(): float(number) for name, number in lines}
-    except (OSError, ValueError):
-        raise RecordError(f"cannot read the values in {path}") from None
-
-
 # the parameters
 
 def parameters(folder):
@@ -263,10 +253,8 @@ def parameters(folder):
     second = integrator_capacitors(capacitances(netlist, "integrator2"))
 
     simulate("noise.sp", folder, [f"noise_sum_{state}.dat" for state in ("chop1", "chop0")])
-    states = {state: state_figures(folder, state) for state in ("chop1", "chop0")}
-    totals = {state: inband(f["sigma"], f["noise_gain"], f["cs1"], kelvin) for state, f in states.items()}
-    worst = states[max(totals, key=totals.get)]
-    offsets = {state: read_values(os.path.join(folder, f"op_{state}.txt"))["diff_error"] for state in states}
+    states, totals, noisier = chop_states(folder, kelvin)
+    worst = states[noisier]
     frequency, density = read_density(os.path.join(folder, "noise_sum_chop1.dat"))
     flicker, white = fit_flicker(frequency, density)
 
@@ -292,7 +280,7 @@ def parameters(folder):
         "cmp_offset": COMPARATOR_OFFSET_V, "cmp_hysteresis": COMPARATOR_HYSTERESIS_V,
         "trim_code": 0, **{f"trim_w{bit}": first[f"trim_w{bit}"] for bit in range(5)},
         # In the straight state the summing nodes sit at minus the offset, crossed at plus it.
-        "vos1": (offsets["chop0"] - offsets["chop1"]) / 2,
+        "vos1": (states["chop0"]["summing_difference"] - states["chop1"]["summing_difference"]) / 2,
         "ktc_sigma": math.sqrt(4 * BOLTZMANN * kelvin / worst["cs1"]),
         "ota_sigma": worst["sigma"], "ota_flicker": flicker, "flicker_low_hz": FLICKER_LOW_HZ,
         "seed": SEED,
@@ -300,7 +288,7 @@ def parameters(folder):
     for name, number in params.items():
         if not math.isfinite(number):
             raise BenchError(f"parameter {name} is not finite")
-    notes = {"estimate_v": totals[max(totals, key=totals.get)], "white_density": math.sqrt(white),
+    notes = {"estimate_v": totals[noisier], "white_density": math.sqrt(white),
              "chop": chop, "cs1_measured": worst["cs1"]}
     return params, notes
 

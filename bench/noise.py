@@ -84,7 +84,8 @@ def dac_figures(path):
 
 
 def check_operating_point(path):
-    """The outputs' common mode against VCM and the summing nodes' against V_CMI, as printed by the deck."""
+    """The values that the deck printed at the operating point, with the outputs' common mode against VCM
+    and the summing nodes' against V_CMI checked."""
     try:
         with open(path) as stream:
             lines = [line.split("=") for line in stream if "=" in line]
@@ -99,6 +100,7 @@ def check_operating_point(path):
             raise RecordError(f"{path} gives no {name}")
         if abs(values[name]) > OPERATING_LIMIT_V:
             raise RecordError(f"{path}: {name} is {values[name] * 1e3:.1f} mV, the operating point is not the circuit's")
+    return values
 
 
 def amplifier_gain(path):
@@ -113,7 +115,7 @@ def amplifier_gain(path):
 
 
 def state_figures(folder, state):
-    check_operating_point(os.path.join(folder, f"op_{state}.txt"))
+    operating_point = check_operating_point(os.path.join(folder, f"op_{state}.txt"))
     unity = case_figures(folder, f"loop_{state}")[1]
     low_gain = amplifier_gain(os.path.join(folder, f"gain_{state}.dat"))
     path_sum = os.path.join(folder, f"noise_sum_{state}.dat")
@@ -126,12 +128,20 @@ def state_figures(folder, state):
         raise RecordError(f"{state}: the outputs are quieter than the summing nodes")
     # Cs1 and Cdac1 are the same drawn unit, so Cdac1 / Ci1 stands for Cs1 / Ci1.
     noise_gain = (ratio - 1) / dac_gain
-    return {"low_gain": low_gain, "unity": unity, "sigma": sigma, "wide": wide, "noise_gain": noise_gain, "cs1": cdac}
+    return {"low_gain": low_gain, "unity": unity, "sigma": sigma, "wide": wide, "noise_gain": noise_gain, "cs1": cdac,
+            "summing_difference": operating_point.get("diff_error", math.nan)}
 
 
 def inband(sigma, noise_gain, cs1, kelvin):
     """Input-referred in-band noise in volts: the sampled OTA noise and kT/C of phase 1."""
     return math.sqrt(sigma ** 2 * noise_gain ** 2 / OSR + 4 * BOLTZMANN * kelvin / (cs1 * OSR))
+
+
+def chop_states(folder, kelvin):
+    """Each chop state's figures and in-band noise, and the noisier state."""
+    figures = {state: state_figures(folder, state) for state in STATES}
+    totals = {state: inband(f["sigma"], f["noise_gain"], f["cs1"], kelvin) for state, f in figures.items()}
+    return figures, totals, max(totals, key=totals.get)
 
 
 def main():
@@ -142,14 +152,13 @@ def main():
         print("noise.py: SIGNOFF_TEMP is missing or not a number", file=sys.stderr)
         return 1
     try:
-        figures = {state: state_figures(folder, state) for state in STATES}
+        figures, totals, worst = chop_states(folder, kelvin)
     except RecordError as error:
         print(f"noise.py: {error}", file=sys.stderr)
         return 1
 
-    totals = {state: inband(f["sigma"], f["noise_gain"], f["cs1"], kelvin) for state, f in figures.items()}
-    worst = max(totals, key=totals.get)
-    values = [totals[worst]] + [v for f in figures.values() for k, v in f.items() if k != "low_gain"]
+    values = [totals[worst]] + [v for f in figures.values() for k, v in f.items()
+                                if k not in ("low_gain", "summing_difference")]
     if not all(math.isfinite(value) and value > 0 for value in values):
         print("noise.py: a figure is not finite and positive", file=sys.stderr)
         return 1
