@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all setup sim test unit signoff clean layout crossings
+.PHONY: all setup sim test unit signoff clean layout crossings trim-transfer
 
 all: layout
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }
@@ -40,6 +40,17 @@ crossings:
 	  done; \
 	done; \
 	exit $$status
+
+# all 32 trim codes on the extracted first integrator at typical, outside CI; writes bench/trim_transfer.csv
+CODES := $(shell seq -s, -16 15)
+trim-transfer: all
+	mkdir -p build/trim_transfer
+	{ date -u '+%Y-%m-%d %H:%M UTC'; git describe --always --dirty; } > build/trim_transfer/run.txt
+	$(SIGNOFF) sim $(CONFIG) trim_transfer --corner typical --at code=$(CODES) --out build/trim_transfer/signoff \
+	  > build/trim_transfer/transfer.log 2>&1 || { cat build/trim_transfer/transfer.log; exit 1; }
+	cat build/trim_transfer/transfer.log
+	python3 bench/transfer.py build/trim_transfer/transfer.log bench/trim_transfer.csv \
+	  "$$(tr '\n' ' ' < build/trim_transfer/run.txt | sed 's/ $$//')"
 
 clean:
 	rm -rf build
