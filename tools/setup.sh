@@ -14,6 +14,7 @@ fi
 python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
 python3 -c "import scipy" 2>/dev/null || python3 -m pip install --quiet scipy
 python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet klayout
+python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 
 if ! command -v signoff >/dev/null; then
     echo "setup: the sign-off command 'signoff' is not on PATH; it comes with the machine and can't be installed here" >&2
@@ -28,3 +29,4 @@ python3 -c "import numpy; print('numpy', numpy.__version__)"
 python3 -c "import scipy; print('scipy', scipy.__version__)"
 iverilog -V 2>&1 | sed -n 1p
 python3 -c "import klayout; print('klayout', klayout.__version__)"
+python3 -c "import matplotlib; print('matplotlib', matplotlib.__version__)"
