@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all setup sim test unit signoff clean layout crossings trim-transfer
+.PHONY: all setup sim test unit signoff clean layout crossings trim-transfer plots
 
 all: layout
 	@test -n "$(CONFIGS)" || { echo "make: no configuration in signoff/" >&2; exit 1; }
@@ -51,6 +51,11 @@ trim-transfer: all
 	cat build/trim_transfer/transfer.log
 	python3 bench/transfer.py build/trim_transfer/transfer.log bench/trim_transfer.csv \
 	  "$$(tr '\n' ' ' < build/trim_transfer/run.txt | sed 's/ $$//')"
+
+# the datasheet's plots from the last sign-off run, for example make plots RUN="CI run of 0123abc"
+plots:
+	@test -n "$(RUN)" || { echo "make plots: name the run, RUN=\"...\"" >&2; exit 1; }
+	python3 doc/plots.py build/signoff/rufsigmadelta "$(RUN)"
 
 clean:
 	rm -rf build
