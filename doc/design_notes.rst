@@ -640,3 +640,43 @@ Four of the model's and the spectrum's own tests fail and stay in as expected fa
   0.07 dB, and that test passes.
 - A drift at 0.5 Hz leaks through the window's main lobe into bins 4 and 5 and reads as 109 uV of
   noise: counting from bin 4 keeps out a DC level, not everything below 1 Hz.
+
+Trim transfer
+-------------
+``make trim-transfer`` ran all 32 codes of the trim bench once on the extracted first integrator at
+typical (commit cb9e738, 20.5 CPU minutes) and bench/trim_transfer.csv holds the result. The offset
+rises from -12.161 mV at code -16 to +11.787 mV at +15, and the steps run from 0.677 mV to
+1.055 mV (mean 0.7725 mV). The widest steps lie between -9 and -8 and between +7 and +8, where bits
+0 to 3 all change and the drawn weights of bits 1 to 3 (1.603, 2.982 and 6.317 mV against 1.355,
+2.710 and 5.421 mV for exact binary multiples of bit 0) add up. Each code's offset is the sum of its
+bits' weights to within 1.4 uV, so the controller's bench builds its transfer from the five
+weights. The step is not uniform, so the nearest code can leave up to 0.53 mV.
+
+Trim controller's DONE window
+-----------------------------
+The first controller checked the last word against half the widest measured step plus the word's
+error, as planned. That window cannot reject +12.9 mV, which is just past the range. With the
+measured weights, code -16 leaves 0.531 mV there, and half the widest step is 0.528 mV, so any word
+error above 0.4 counts (3 uV) would give DONE. The controller now takes half the step that it has
+just measured between c and c + 1 (at code +15, between +14 and +15), capped at half the widest
+step (69 counts), and adds the word's error. At code -16 the measured step is about 0.677 mV, so
++12.9 mV ends with a word of 70 counts against a window of 44 + 10, and -12.4 mV ends at +15 with
+-108 against the same. The window also follows the steps where process moves them, because it is
+measured at trim time.
+
+The word's error is 10 counts. Around the model with its noise off, the last word differed from
+the shift of the measured weights by at most 3.82 counts over the 20 cases, and with the model's
+circuit noise on at typical the word at code 0 scattered by 1.88 counts rms over 64 words (a hand
+run of the trim_ctrl bench, and the same in the CI run of 6e80233). 3.8 plus three times 1.9 gives
+9.5.
+
+Between half the end step and that plus the word's error past each end, the controller reports
+DONE. The residual there is at most 0.339 mV + 0.076 mV at code -16, within the 0.44 mV that the
+offset budget leaves the trim.
+
+Reset test in Icarus
+--------------------
+Icarus 13 returns 1 from $isunknown for a concatenation whose every bit is known, so the first
+reset test counted every check as unknown. The test now takes the reduction XOR of the outputs and
+compares it with x, which a patch that drops the reset of DONE catches (30 unknown checks in a hand
+run).

@@ -6,7 +6,7 @@ The table keeps each finding with its failing case, severity, the fix that the d
 the test or run that covers it now. A second review of the plan added R10 and R11, the review of
 the first cut added R12 to R16, and the extraction of the drawn first integrator added R17. The
 review of the chopped first integrator added R18 and R24 to R27, and the behavioural model brought
-R19 to R23 with it. R22 belongs to the trim controller, which is not built yet.
+R19 to R23 with it. R22 was closed with the trim controller, in the CI run of 6e80233.
 Figures name the run that made them, and each says whether it comes from a schematic or from the
 extracted first integrator. 'The CI run of c48441a' (and of 44ac2a1 before it) is `bash .ci/run` on
 a fresh clone of that commit, in which every bench that holds the first integrator simulated its
@@ -44,9 +44,9 @@ planted chop fault.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
-     - The offset bench keeps the smaller of the rounded code and its neighbour on the residual's other side (the other neighbour can only leave more, as the transfer rises with the code); the controller will compare c and c + 1.
-     - Offset bench residual at 27 C; controller bench (not built).
-     - Offset bench: built. Controller: not built, listed in signoff/pending.
+     - The offset bench keeps the smaller of the rounded code and its neighbour on the residual's other side (the other neighbour can only leave more, as the transfer rises with the code). The controller measures the other of c and c + 1 after its five sign decisions and keeps the smaller word.
+     - Offset bench residual at 27 C; trim_bench, around the model with the measured bit weights.
+     - Held: trim_bench met in the CI run of 6e80233, where every case ended at the nearest code (+2.26 mV at -3), and either code at each exact half step. The planted fault that reverses the comparison gave 14 misses of 20 in the same run's fault check, and 14 in a hand run.
    * - R5
      - The OTA noise gain was left out of the noise budget.
      - medium
@@ -152,9 +152,9 @@ planted chop fault.
    * - R22
      - The trim controller's DONE window passes offsets past the range, and the drawn steps are not uniform.
      - medium
-     - Belongs to the trim controller, which is not built yet. The model carries each trim bit's weight (trim_w0 to trim_w4) for the controller's bench.
-     - The controller's bench, with the controller.
-     - Open: the controller is not built.
+     - The whole transfer was measured once outside CI (``make trim-transfer``, extracted, typical, commit cb9e738). Half the widest step (0.528 mV) cannot reject +12.9 mV, which leaves 0.531 mV at code -16, so the window is half the step measured at trim time between c and c + 1, capped at half the widest (69 counts), plus 10 counts for the word's error (design notes, "Trim controller's DONE window"). The bench takes each bit's measured weight.
+     - trim_bench cases +12.9 mV and -12.4 mV, which must end in FAIL; offset_trimmed.
+     - Held: in the CI run of 6e80233, +12.9 mV ended at -16 with a word of 70 counts and -12.4 mV at +15 with -108, both FAIL, and offset_trimmed read at most 0.43 mV.
    * - R23
      - The agreement bench's transistor run would push CI past 45 minutes.
      - medium

@@ -24,6 +24,13 @@ if [ ! -f "${PDK_ROOT:-/nonexistent}/ihp-sg13g2/libs.tech/ngspice/models/cornerM
     echo "setup: the IHP SG13G2 kit is not under PDK_ROOT (${PDK_ROOT:-unset})" >&2
     exit 1
 fi
+if [ ! -d "${FLOW_HOME:-/nonexistent}/platforms/ihp-sg13g2" ]; then
+    echo "setup: OpenROAD-flow-scripts with the ihp-sg13g2 platform is not under FLOW_HOME (${FLOW_HOME:-unset})" >&2
+    exit 1
+fi
+for tool in openroad yosys timeout; do
+    command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH; the trim controller's flow needs it" >&2; exit 1; }
+done
 ngspice --version | head -n 2 | tail -n 1
 python3 -c "import numpy; print('numpy', numpy.__version__)"
 python3 -c "import scipy; print('scipy', scipy.__version__)"

@@ -39,69 +39,49 @@ near 8.192 kHz, which the decimator removes). CH and CHB come from a toggle flip
 generator, clocked by the divider as phase 1 starts. They change once a sample period, break before
 make, while the summing nodes see only Ci1 and the OTA's gates, so a chop edge integrates nothing.
 
-## Ports
+The trim code is found at 27 C with the input shorted by a small controller, rtl/trim_ctrl.sv. It
+forms a sinc2 word of the bitstream every 256 periods, sets the five bits by successive
+approximation, compares the codes c and c + 1 and keeps the better one, and checks the last word
+against half the step it has just measured plus the word's error, all in 0.328 s. The kit's stock
+OpenROAD flow places and routes it (flow/trim_flow.sh).
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 1.08 V to 1.32 V | macro supply |
-| INP, INN | in | VCM +/- 0.125 V each at -6 dBFS | differential input, INP - INN = +/-0.5 V at full scale |
-| REFP, REFN | in | 0.80 V, 0.30 V | reference from the bench, 0.5 V differential |
-| VCM | in | 0.55 V | input and output common mode |
-| CLK | in | 32.768 kHz, CMOS | master clock |
-| RST_N | in | CMOS | low: integrators cleared, phase 1 held, bitstream 0 |
-| TRIM4..TRIM0 | in | CMOS | offset trim, two's complement; code +1 adds +0.75 mV at the input |
-| BS | out | CMOS | bitstream, 1 for a positive input |
-| CLKS | out | CMOS | 16.384 kHz sample clock; BS is stable at its rising edge |
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions,
+every figure at each corner with its source, the trim procedure with its timing, and the plots.
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 0444682, whose
-`signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN and whose `signoff run
-signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the three corners of the
-specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and cap wcs; fast_hot:
-ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its extracted layout in
-every bench that holds it (9418 fF of wiring capacitance and the drawn devices), and every other
-block from its schematic. signoff prints these rows as "on the schematic" because the other blocks
-are schematics. The model rows come from the behavioural model, with its parameters from
-transistor runs at the same corner. Rows that are not met yet are listed in `signoff/pending` with
-their reasons.
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 6e80233, whose
+`signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN with reset_common_mode its one open
+row, and whose `signoff run signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the
+three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and
+cap wcs; fast_hot: ff, 1.32 V, 105 C, res and cap bcs). The first integrator is simulated from its
+extracted layout in every bench that holds it, and every other block from its schematic (signoff
+prints such rows as "on the schematic"). Rows that are not met are listed in `signoff/pending`
+with their reasons.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench | Status |
-|---|---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99963 | 0.99947 | 0.99925 | modulator | met |
-| power | at most 5 uW, typical | 3.523 uW | 2.057 uW | 6.463 uW | modulator | met (typical only) |
-| phase_margin_int1, worse chop state | at least 55 deg | 86.6 | 79.5 | 88.8 | loop_int1 | met |
-| phase_margin_int2 | at least 55 deg | 89.0 | 87.9 | 90.3 | loop_int2 | met |
-| bias_startup | at most 200 us | 6.04 | 7.39 | 5.00 | startup | met |
-| offset_trimmed, 10 samples | at most 1.0 mV | 0.19 to 0.38 | 0.17 to 0.35 | 0.18 to 0.43 | offset | met |
-| offset_untrimmed, 10 samples | reported | +0.15 to +0.33 | +0.08 to +0.29 | +0.18 to +0.38 | offset | stretch |
-| loop: v1 at the end of phase 2 (project row) | at most 0.25 V | 0.177 | 0.178 | 0.175 | modulator | met |
-| loop: v2 headroom to the rails (project row) | at least 0.1 V | 0.316 | 0.312 | 0.351 | modulator | met |
-| loop: bit density error (project row) | at most 0.03 | 0.0079 | 0.0079 | 0.0002 | modulator | met |
-| loop: DAC steps against BS (project row) | 0 | 0 | 0 | 0 | modulator | met |
-| loop: CLKS period error (project row) | at most 1 % | 0.0001 | 0.0001 | 0 | modulator | met |
-| hold-phase margin, first and second integrator (project rows) | at least 55 deg | 91.5, 87.6 | 92.6, 91.8 | 94.2, 90.8 | hold_int1, hold_int2 | met |
-| common-mode loop margin, first and second integrator (project rows) | at least 55 deg | 85.3, 89.5 | 79.1, 89.1 | 87.3, 90.5 | cmfb_int1, cmfb_int2 | met |
-| first loop's in-band noise at the input, an estimate from .noise and kT/C (project row) | at most 16 uV | 12.48 | 10.90 | 14.91 | noise | met |
-| first integrator's phase-2 step, error at the end of phase 2 (project row) | at most 0.1 % | | 0.0009 % | | settle_int1 | met |
-| chop rejection: offset shift for 5 mV at one OTA gate (project row) | at most 100 uV | 0.3 | 6.7 | 2.2 | chop | met |
-| chop period error, break before make, delay after CLK (project rows) | at most 1 %, at least 5 ns, at most 200 ns | 0.00001 %, 14 ns, 46 ns | 0.00001 %, 16 ns, 72 ns | 0.00001 %, 11 ns, 36 ns | clockgen | met |
-| chop state after reset (project row) | 1 | 1 | 1 | 1 | clockgen | met |
-| trim step against 0.75 mV (project row) | at most 10 % | 0.734 mV near code 0, 0.773 mV over the span, 3.0 % | | | trim | met |
-| trim transfer, monotonic (project row) | rising with the code | -12.161, -0.582, +0.208, +0.886, +11.787 mV at codes -16, -1, 0, +1, +15 | | | trim | met |
-| reset common mode, OTA1 input (project row) | at most 10 mV | | 40.8 mV | | reset | open |
-| bias settled, V_CMI window (project rows) | +/-5 %, 200 mV to 300 mV | 0.0002 %, 250.6 mV | 0.0001 %, 256.1 mV | -0.0002 %, 230.3 mV | startup | met |
-| clock non-overlap, advance (project rows) | at least 20 ns, 5 ns | 31, 13 ns | 32, 14 ns | 26, 10 ns | clockgen | met |
-| clock reset: phase 1 held, ends first after release (project row) | 1 | 1 | 1 | 1 | clockgen | met |
-| comparator decisions and time (project rows) | 0 errors, at most 1000 ns | 0, 70.9 ns | 0, 82.7 ns | 0, 69.3 ns | comparator | met |
-| model_sndr, -6 dBFS at 10.25 Hz (behavioural model) | at least 78 dB | 83.02 dB | 84.06 dB | 81.48 dB | model | met |
-| model_sndr_stretch (behavioural model) | at least 84 dB | 83.02 dB | 84.06 dB | 81.48 dB | model | stretch, met at slow_cold only |
-| inband_noise_stretch, an estimate from .noise and kT/C | at most 11 uV, typical | 12.48 uV | | | model | stretch, not met |
-| model_gain_agreement: model gain against the transistors' | at most 1 % | 0.042 % (0.99987 against 0.99945) | 0.067 % (0.99991 against 0.99924) | 0.094 % (0.99979 against 0.99886) | agreement | met |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| gain_typical, gain | 0.98 to 1.02 | 0.99925 | fast_hot | transistors, first integrator extracted | met |
+| power | at most 5 uW at typical | 3.523 uW | typical | transistors, first integrator extracted | met |
+| phase_margin_int1, worse chop state | at least 55 deg | 79.5 deg | slow_cold | loop bench, extracted | met |
+| phase_margin_int2 | at least 55 deg | 87.9 deg | slow_cold | loop bench, schematic | met |
+| bias_startup | at most 200 us | 7.39 us | slow_cold | start-up bench, schematic | met |
+| offset_trimmed, 10 samples a corner | at most 1.0 mV | 0.43 mV | fast_hot | offset bench, extracted | met |
+| model_sndr, -6 dBFS at 10.25 Hz | at least 78 dB | 81.48 dB | fast_hot | behavioural model | met |
+| model_gain_agreement | at most 1 % | 0.094 % | fast_hot | model against transistors | met |
+| trim_bench, trim_reset | 0 failures, 0 unknown outputs | 0 of 20 cases, 0 of 12,843 checks | typical | controller around the model, Icarus | met |
+| trim_route, trim_setup_slack, trim_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 24,410 ns, 0.133 ns | slow and fast | stock OpenROAD flow | met |
+| reset_common_mode | at most 10 mV | 40.8 mV | slow_cold | reset bench, extracted | open |
+| model_sndr_stretch, inband_noise_stretch | at least 84 dB, at most 11 uV | 81.48 dB, 12.48 uV | fast_hot, typical | model, and .noise with kT/C | stretch, not met |
 
-The planted bias start-up fault (the start-up capacitor taken to VDD) was caught by bias_startup
-in the same run, the planted layout fault by LVS, and the planted chop fault (the chop flip-flop
-fed from its own Q, so that CH never toggles) by model_sndr, which fell to 71.2, 72.2 and 70.0 dB (typical, slow_cold, fast_hot).
+The project's own rows in the same run (the loop check, hold-phase and common-mode margins, the
+first loop's noise estimate, settling, the chopper, the clocks, the comparator and the trim step)
+are all met, and the run's spec/table.md lists each at every corner. The planted bias start-up
+fault (the start-up capacitor taken to VDD) was caught by bias_startup in the same run, the
+planted layout fault by LVS, the planted chop fault (the chop flip-flop fed from its own Q, so that
+CH never toggles) by model_sndr, which fell to 71.16, 72.17 and 70.03 dB (typical, slow_cold,
+fast_hot), and the planted logic fault (the comparison of c and c + 1 reversed) by trim_bench, with
+14 of its 20 cases missed.
 
 The modulator bench shows that the loop works, not only that it ran. bench/loopcheck.py reads
 the same record as the gain calculation and compares it with the ideal loop: v1 at the end of
@@ -154,7 +134,7 @@ of a -6 dBFS tone at 10.25 Hz, removes the mean, applies a Blackman-Harris windo
 and distortion from 1 Hz to 32 Hz. The printed noise_uv is the estimate from .noise and kT/C that
 the model injects, and the spectrum's own in-band noise reads within 0.2 uV of it at each corner.
 
-The parameters of the CI run of 0444682:
+The parameters of the CI run of 6e80233:
 
 | Parameter | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
@@ -193,7 +173,7 @@ by device name and the layout's own choices. The input chopper ends the NMOS swi
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
 stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
-signoff/integrator1.toml judges the block alone. In the CI run of 0444682:
+signoff/integrator1.toml judges the block alone. In the CI run of 6e80233:
 
 | Check | Result |
 |---|---|
@@ -207,37 +187,36 @@ signoff/integrator1.toml judges the block alone. In the CI run of 0444682:
 ### Run time
 
 The long benches print their CPU time and time points (cpu_s, time_points). In the CI run of
-0444682:
+6e80233:
 
 | Bench | CPU a run | Time points a run | Runs |
 |---|---|---|---|
-| modulator | 1411 s, 1398 s, 1430 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
-| agreement, transistor run | 458 s, 452 s, 465 s | 63,321, 60,938, 64,534 | 3 |
-| offset | 304 s to 348 s a sample, 9331 s in all | 48,386 to 54,956 | 30 |
-| trim | 180 s | 29,422 | 1 |
-| reset | 206 s | 32,891 | 1 |
-| chop | 72 s to 75 s | 11,626 to 11,894 | 3 |
+| modulator | 1754 s, 1692 s, 1763 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
+| agreement, transistor run | 542 s, 533 s, 548 s | 63,321, 60,938, 64,534 | 3 |
+| offset | 338 s to 445 s a sample, 11,349 s in all | 48,386 to 54,956 | 30 |
+| trim | 221 s | 29,422 | 1 |
+| reset | 256 s | 32,891 | 1 |
+| chop | 85 s to 95 s | 11,626 to 11,894 | 3 |
 
-The whole `bash .ci/run` took 38.0 minutes of wall time on 8 cores, within the 45 minutes that CI
-may take, and the sign-off's spec check of rufsigmadelta took 2168 s. The CI run of 0b2b23e, which
-adds only unit tests, gave the same value in every row in 38.1 minutes. The agreement bench's
-transistor runs added 1375 s of CPU. The offset, trim and chop benches now count 4 periods from the
-fourth CLKS rise instead of 8 from the second, which took 17 % of their time points away (design
-notes, "Offset reading after reset"); the offset bench used 9331 s against 13,018 s in the CI run
-of b5946d4. In hand runs the model bench took about a minute a corner, most of it in its transistor
-runs, and one Icarus run of 65,536 periods about 2 s. The CPU figures of this run are about 15 %
-below those of b5946d4 for the same time points (the modulator 1411 s against 1674 s at
-typical), so runs on this machine still differ by that much. The modulator bench still costs about
-four times the 6 CPU minutes a corner that were planned, and the step guard in bench/sources.spi
-is most of it. It keeps every step under 2 ns for 200 ns after each CLK edge and triples the time
-points, but without it the kit's PSP models let Newton's iterate run away there and the transient
-stops (design notes, "Modulator transient stops"). Two lighter guards each stopped a run that this
-one runs through (design notes, "Step guard cost").
+The whole `bash .ci/run` took 46.3 minutes of wall time on 8 cores (336 CPU minutes), and the
+sign-off's spec check of rufsigmadelta took 2606 s. Every bench above ran the same time points as
+in the CI run of 0444682, which took 38.0 minutes, and the modulator's CPU time rose from 1411 s to
+1754 s at typical, so most of the difference is this machine's speed, which has varied by 15 % to
+25 % between runs. The trim controller adds little: its bench took about 64 s of CPU in hand runs,
+most of it in the model's transistor runs at typical, and the stock flow 276 s of CPU and 2 min
+52 s of wall time on two threads in a hand run, both beside the long transistor benches. Its planted
+fault adds one more run of the controller's bench (the fault check took 113 s for three faults).
+The modulator bench still costs about four times the 6 CPU minutes a corner that were planned,
+and the step guard in bench/sources.spi is most of it. It keeps every step under 2 ns for 200 ns
+after each CLK edge and triples the time points, but without it the kit's PSP models let Newton's
+iterate run away there and the transient stops (design notes, "Modulator transient stops"). Two
+lighter guards each stopped a run that this one runs through (design notes, "Step guard cost").
 
 ## Running it
 
 The project needs the sign-off command `signoff`, ngspice with the IHP SG13G2 kit under
-`PDK_ROOT`, Icarus Verilog, GNU make and Python 3 with numpy, scipy and the klayout module. Only a `signoff` run whose last line is
+`PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and Yosys, GNU
+make and Python 3 with numpy, scipy, matplotlib and the klayout module. Only a `signoff` run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list in
 `signoff/pending`.
 
@@ -246,6 +225,8 @@ make setup sim     # install what is missing, then run the modulator at typical:
 make setup test    # install what is missing, then the unit tests and a whole sign-off run of each configuration
 make layout        # draw the first integrator into build/gds/integrator1.gds
 make crossings     # each block's shortest bench at four crossed corners, outside CI
+make trim-transfer # all 32 trim codes on the extracted first integrator at typical, into bench/trim_transfer.csv
+make plots RUN="CI run of 0123abc"   # the datasheet's plots from build/signoff/rufsigmadelta
 ```
 
 `make setup` stops with a clear message where the kit or `signoff` is missing. CI runs
@@ -256,11 +237,13 @@ make crossings     # each block's shortest bench at four crossed corners, outsid
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
-| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py), the run statistics (bench/runstats.py), the model and agreement benches (bench/model.py, bench/agreement.py), the model's runner (bench/behavioural.py) and its spectrum (bench/spectrum.py) |
+| bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py), the run statistics (bench/runstats.py), the model and agreement benches (bench/model.py, bench/agreement.py), the model's runner (bench/behavioural.py) and its spectrum (bench/spectrum.py), the trim controller's bench and reset test (bench/trim_ctrl.py and the two testbenches), and the recorded trim transfer |
+| rtl/ | the trim controller in SystemVerilog |
+| flow/ | the trim controller's stock OpenROAD flow: script, ORFS configuration, SDC and the timing script |
 | model/ | the behavioural model in real-number SystemVerilog: integrator, comparator, modulator and the testbench that reads its parameters and stimulus |
 | layout/ | the first integrator's layout script (klayout.db) and the script that draws its picture |
 | signoff/ | sign-off configurations of the modulator and of the drawn first integrator, the copies of the locked limits, and the list of open items |
 | crossings/ | configuration of the crossed corners, run by `make crossings` |
 | tests/ | unit tests of the project's own measurement code; tests/cases/ holds their input writers, tests/faults/ the planted faults |
-| doc/ | design review, design notes, crossed corners, layout picture |
+| doc/ | datasheet and its plots (made by doc/plots.py), design review, design notes, crossed corners, layout picture |
 | tools/ | setup script |
