@@ -4,8 +4,8 @@ rufsigmadelta datasheet
 rufsigmadelta turns the differential output of a pressure bridge into a single-bit stream. It is a
 fully differential, second-order, switched-capacitor delta-sigma modulator on IHP SG13G2, built
 from sg13_lv devices only, for the loop-powered (4-20 mA) transmitter chip. It samples at
-16.384 kHz from a 32.768 kHz clock and resolves a 32 Hz band (OSR 256) to 78 dB SNDR on 3.5 uW at
-typical. The first integrator's OTA is chopped at fs/2, so its offset and flicker noise leave the
+16.384 kHz from a 32.768 kHz clock and resolves a 32 Hz band (OSR 256), designed for 78 dB SNDR on
+under 5 uW at typical. The first integrator's OTA is chopped at fs/2, so its offset and flicker noise leave the
 band. A 5-bit capacitor array on the first integrator trims the input offset in 0.75 mV steps, and
 a small logic block (trim_ctrl) finds the code with the input shorted.
 
