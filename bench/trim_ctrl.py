@@ -163,7 +163,7 @@ def read_cases(lines, rows):
 
 
 def read_reset(lines):
-    matches = [RESET.match(line) for line in lines if RESET.match(line)]
+    matches = [match for match in map(RESET.match, lines) if match]
     if len(matches) != 1 or int(matches[0].group(1)) == 0:
         raise BenchError("the reset test printed no count of its checks")
     return int(matches[0].group(1)), int(matches[0].group(2))
@@ -184,11 +184,11 @@ def main():
     try:
         offsets = read_transfer()
         weights = bit_weights(offsets)
+        half_widest = widest_half_counts(offsets)
         with open(RTL) as stream:
             declared = re.search(r"parameter int HALF_WIDEST = (\d+)", stream.read())
-        if not declared or int(declared.group(1)) != widest_half_counts(offsets):
-            raise BenchError(f"HALF_WIDEST in {RTL} is not half the widest measured step, "
-                             f"{widest_half_counts(offsets)} counts")
+        if not declared or int(declared.group(1)) != half_widest:
+            raise BenchError(f"HALF_WIDEST in {RTL} is not half the widest measured step, {half_widest} counts")
 
         params, notes = model.parameters(folder)
         if list(notes["chop"][-model.CHOP_PATTERN:]) not in ([1, -1] * 2, [-1, 1] * 2):
