@@ -198,11 +198,15 @@ The long benches print their CPU time and time points (cpu_s, time_points). In t
 | reset | 256 s | 32,891 | 1 |
 | chop | 85 s to 95 s | 11,626 to 11,894 | 3 |
 
-The whole `bash .ci/run` took 46.3 minutes of wall time on 8 cores (336 CPU minutes), and the
-sign-off's spec check of rufsigmadelta took 2606 s. Every bench above ran the same time points as
+The whole `bash .ci/run` took 46.3 minutes of wall time on 8 cores (336 CPU minutes), over the 45
+minutes that CI may take, and the sign-off's spec check of rufsigmadelta took 2606 s. The CI run of
+187de7c, whose only change to code is a tidy of bench/trim_ctrl.py, gave the same value in every
+row in 54.2 minutes (393 CPU minutes), with the modulator at 1982 s of CPU at typical for the same
+190,340 time points. Every bench above ran the same time points as
 in the CI run of 0444682, which took 38.0 minutes, and the modulator's CPU time rose from 1411 s to
 1754 s at typical, so most of the difference is this machine's speed, which has varied by 15 % to
-25 % between runs. The trim controller adds little: its bench took about 64 s of CPU in hand runs,
+40 % between runs. CI now needs CPU back from the long benches to stay within 45 minutes on a
+machine this slow, and this change gives none back. The trim controller adds little: its bench took about 64 s of CPU in hand runs,
 most of it in the model's transistor runs at typical, and the stock flow 276 s of CPU and 2 min
 52 s of wall time on two threads in a hand run, both beside the long transistor benches. Its planted
 fault adds one more run of the controller's bench (the fault check took 113 s for three faults).
