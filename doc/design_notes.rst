@@ -680,3 +680,10 @@ Icarus 13 returns 1 from $isunknown for a concatenation whose every bit is known
 reset test counted every check as unknown. The test now takes the reduction XOR of the outputs and
 compares it with x, which a patch that drops the reset of DONE catches (30 unknown checks in a hand
 run).
+
+Synthesis front end
+-------------------
+The stock flow's default reader (read_verilog -sv) stopped with a syntax error in the search's
+declarations of rtl/trim_ctrl.sv. flow/trim_ctrl/config.mk selects the slang front end, which reads
+the file as it stands, and synthesis gave 177 flip-flops and 1818 cells after placement (CI run of
+6e80233).
