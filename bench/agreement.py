@@ -18,9 +18,9 @@ from margin import RecordError  # noqa: E402
 COUNTED_CYCLES = 32
 LEVEL_V = gain.INPUT_MV * 1e-3
 
-# The transistor record's input changes sign after 48 sampled periods; the model's does the same,
+# The transistor record's input changes sign after 36 sampled periods; the model's does the same,
 # and runs to the negative window's last v1 reading.
-POSITIVE_PERIODS = 48
+POSITIVE_PERIODS = gain.SETTLE_CYCLES + COUNTED_CYCLES
 PERIODS = POSITIVE_PERIODS + gain.SETTLE_CYCLES + COUNTED_CYCLES + 1
 
 

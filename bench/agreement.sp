@@ -15,11 +15,11 @@
 
 * CLKS first rises 1.49 periods after release. The input changes at the start of the last phase 1
 * of the positive window, so that window's samples are all positive and the record ends at the
-* negative window's last edge: 16 settling and 32 counted periods a polarity.
+* negative window's last edge: 4 settling and 32 counted periods a polarity.
 .param release={100u - period}
 .param level=0.25
-.param switch_time={release + 49 * period}
-.param stop_time={release + 97.6 * period}
+.param switch_time={release + 37 * period}
+.param stop_time={release + 73.6 * period}
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(inp) v(inn) v(vdd)

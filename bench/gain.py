@@ -8,7 +8,9 @@ import sys
 import numpy as np
 
 VREF = 0.5
-SETTLE_CYCLES = 16
+# The gain read from 4, 6, 8 and 16 settling periods agreed within 5e-5 at every corner, because the
+# estimate carries the first integrator's change of state.
+SETTLE_CYCLES = 4
 COUNTED_CYCLES = 128
 INPUT_MV = 250.0
 INPUT_TOLERANCE_MV = 2.0

@@ -15,7 +15,7 @@
 
 .param release=100u
 .param level=0.25
-.param settle=16
+.param settle=4
 .param counted=128
 .param switch_time={release + (settle + counted + 3) * period}
 .param stop_time={switch_time + (settle + counted + 3) * period}

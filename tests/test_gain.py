@@ -38,14 +38,14 @@ class GainTest(unittest.TestCase):
         self.assertLess(abs(x_neg + 0.25), 1e-6)
 
     def test_window_is_sensitive_to_one_bit(self):
-        # At 0.19 V the bit just before and just after each window differ, so a window that is one bit
-        # out of place moves the estimate by 2 VREF / 128, 2 % of the gain.
-        v1, v2, bits = gain_record.write(self.path, level=0.19)
+        # At 0.13 V the bit just before and just after each window differ, so a window that is one bit
+        # out of place moves the estimate by 2 VREF / 128, 3 % of the gain at that level.
+        v1, v2, bits = gain_record.write(self.path, level=0.13)
         edges, period, starts = gain.windows(*gain.read_record(self.path))
         for start in starts:
             self.assertNotEqual(bits[start], bits[start + gain.COUNTED_CYCLES])
         self.assertLess(abs(gain.gain(*gain.read_record(self.path))[0] - 1), 1e-6)
-        gain_record.write(self.path, level=0.19, bit_delay=1)
+        gain_record.write(self.path, level=0.13, bit_delay=1)
         self.assertGreater(abs(gain.gain(*gain.read_record(self.path))[0] - 1), 0.01)
 
     def test_gain_error_and_sign(self):
@@ -119,7 +119,9 @@ class GainTest(unittest.TestCase):
 class PeriodGainTest(unittest.TestCase):
     """The gain from a record of one entry a period, as the behavioural model writes it."""
 
-    def record(self, level=0.25, applied=None, periods=97, positive=48):
+    def record(self, level=0.25, applied=None, periods=None, positive=None):
+        positive = gain.SETTLE_CYCLES + 32 if positive is None else positive
+        periods = 2 * positive + 1 if periods is None else periods
         applied = level if applied is None else applied
         shown = np.where(np.arange(periods) < positive, level, -level)
         seen = np.where(np.arange(periods) < positive, applied, -applied)
@@ -146,7 +148,7 @@ class PeriodGainTest(unittest.TestCase):
         with self.assertRaises(gain.RecordError):
             gain.period_gain(bits[:-1], v1, inputs, counted=32)
         with self.assertRaises(gain.RecordError):
-            gain.period_gain(*self.record(periods=96), counted=32)
+            gain.period_gain(*self.record(periods=2 * (gain.SETTLE_CYCLES + 32)), counted=32)
         v1 = v1.copy()
         v1[10] = np.nan
         with self.assertRaises(gain.RecordError):

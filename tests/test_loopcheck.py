@@ -107,7 +107,8 @@ class LoopCheckTest(unittest.TestCase):
                 figures = self.figures(flipped_bits=(first + 40,))
                 self.assertEqual(figures["dac_mismatches"], 1)
                 self.assertAlmostEqual(figures["density_error"], 1 / gain.COUNTED_CYCLES, delta=1e-9)
-        self.assertEqual(self.figures(flipped_bits=(5,))["dac_mismatches"], 0)
+        between = STARTS[0] + gain.COUNTED_CYCLES + 8
+        self.assertEqual(self.figures(flipped_bits=(between,))["dac_mismatches"], 0)
 
     def test_inverted_bs(self):
         figures = self.figures(flipped_bits=range(CYCLES))
@@ -148,9 +149,9 @@ class LoopCheckTest(unittest.TestCase):
         self.assert_fails(self.path)
 
     def test_window_past_the_end_fails(self):
-        # 294 edges are enough for gain.windows, but the second window needs edge 294.
+        # 280 edges are enough for gain.windows, but the second window needs edge 282.
         gain_record.write(self.path, cycles=CYCLES)
-        self.rewrite(lambda lines: lines[:-6 * len(gain_record.PLACES)])
+        self.rewrite(lambda lines: lines[:-20 * len(gain_record.PLACES)])
         self.assert_fails(self.path)
         with self.assertRaisesRegex(gain.RecordError, "counted window"):
             loopcheck.figures(*gain.read_record(self.path))
