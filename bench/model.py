@@ -10,22 +10,19 @@ import sys
 import numpy as np
 
 BENCH = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
 
 import behavioural  # noqa: E402
 import spectrum  # noqa: E402
 from margin import RecordError, case_figures, read_table  # noqa: E402
-from noise import BOLTZMANN, chop_states, read_density  # noqa: E402
+from noise import DECK, area_capacitance, capacitances, chop_states, ktc, read_density, top_plates  # noqa: E402
 
 FS = 16384.0
 OSR = 256
 VREF = 0.5
 SEED = 1
 FLICKER_LOW_HZ = 0.05
-
-# cap_cmim's area and edge capacitance; only ratios of them are used
-MIM_AREA_F_PER_UM2 = 1.5e-15
-MIM_EDGE_F_PER_UM = 40e-18
 
 # The comparator's own bench decides right at +/-1 mV, so the model takes the worst that allows.
 COMPARATOR_OFFSET_V = 0.5e-3
@@ -60,7 +57,8 @@ def subcircuits(netlist):
 
 def compose(deck, folder, header, netlist, vdd):
     """A deck of bench/ as it runs at this corner: its models and the cells that the netlist holds are
-    replaced by the corner's header and netlist, and its own fixtures are read from bench/."""
+    replaced by the corner's header and netlist, its own fixtures are read from bench/, and $ROOT is
+    the project's root, as signoff gives it."""
     try:
         with open(os.path.join(BENCH, deck)) as stream:
             lines = stream.read().splitlines()
@@ -70,6 +68,7 @@ def compose(deck, folder, header, netlist, vdd):
     kit = os.environ.get("PDK_ROOT", "")
     out = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
+        line = re.sub(r"\$ROOT\b|\$\{ROOT\}", ROOT, line)
         words = line.split()
         keyword = words[0].lower() if words else ""
         if keyword == ".lib" or keyword == ".end":
@@ -118,48 +117,6 @@ def simulate(deck, folder, outputs):
 
 # capacitors from the netlist
 
-def mim_capacitance(width_um, length_um):
-    return MIM_AREA_F_PER_UM2 * width_um * length_um + MIM_EDGE_F_PER_UM * 2 * (width_um + length_um)
-
-
-def value(text):
-    """A SPICE number with an optional scale suffix and unit."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text.lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1.0}
-    return float(match.group(1)) * scale[match.group(2)]
-
-
-def capacitances(netlist, cell):
-    """Capacitance between each pair of nets of one subcircuit: its MIMs and its wiring capacitors."""
-    try:
-        with open(netlist) as stream:
-            text = stream.read()
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist}: {error.strerror}") from None
-    body = re.search(rf"(?msi)^\.subckt\s+{cell}\s.*?^\.ends", text)
-    if not body:
-        raise BenchError(f"{netlist} defines no {cell}")
-    pairs = {}
-    for line in body.group(0).splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0] in "xX" and "cap_cmim" in words:
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            if "w" not in sizes or "l" not in sizes:
-                raise BenchError(f"{cell}: a MIM without w and l: {line.strip()}")
-            farads = mim_capacitance(value(sizes["w"]) * 1e6, value(sizes["l"]) * 1e6)
-        elif words[0][0] in "cC" and len(words) >= 4:
-            farads = value(words[3])
-        else:
-            continue
-        key = frozenset((words[1], words[2]))
-        pairs[key] = pairs.get(key, 0.0) + farads
-    return pairs
-
-
 def between(pairs, first, second):
     farads = pairs.get(frozenset((first, second)), 0.0)
     if farads <= 0:
@@ -169,7 +126,7 @@ def between(pairs, first, second):
 
 def integrator_capacitors(pairs, trim=False):
     """Cs, Cdac and Ci of one integrator, each the mean of its two sides, and the trim units' weights."""
-    sides = (("tpp", "bsp", "bdp", "SP", "OUTP", "btp"), ("tpn", "bsn", "bdn", "SN", "OUTN", "btn"))
+    sides = (("tpp", "bsp", "bdp", "sp", "outp", "btp"), ("tpn", "bsn", "bdn", "sn", "outn", "btn"))
     sampling = np.mean([between(pairs, side[0], side[1]) for side in sides])
     dac = np.mean([between(pairs, side[0], side[2]) for side in sides])
     integrating = np.mean([between(pairs, side[3], side[4]) for side in sides])
@@ -248,15 +205,18 @@ def parameters(folder):
         kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     except (KeyError, ValueError):
         raise BenchError("SIGNOFF_TEMP is missing or not a number") from None
+    area = area_capacitance(os.environ.get("SIGNOFF_HEADER", ""))
 
-    first = integrator_capacitors(capacitances(netlist, "integrator1"), trim=True)
-    second = integrator_capacitors(capacitances(netlist, "integrator2"))
+    first = integrator_capacitors(capacitances(netlist, "integrator1", area), trim=True)
+    second = integrator_capacitors(capacitances(netlist, "integrator2", area))
 
-    simulate("noise.sp", folder, [f"noise_sum_{state}.dat" for state in ("chop1", "chop0")])
-    states, totals, noisier = chop_states(folder, kelvin)
+    # The top-plate charge is input-referred, and the model multiplies its OTA noise by ng1.
+    simulate("noise.sp", folder, [f"noise_charge_{state}.dat" for state in ("chop1", "chop0")])
+    charge = top_plates(DECK, netlist, area)
+    states, totals, noisier = chop_states(folder, kelvin, charge["cs1"])
     worst = states[noisier]
-    frequency, density = read_density(os.path.join(folder, "noise_sum_chop1.dat"))
-    flicker, white = fit_flicker(frequency, density)
+    frequency, density = read_density(os.path.join(folder, f"noise_charge_{noisier}.dat"))
+    flicker, white = fit_flicker(frequency, density / charge["ng"])
 
     simulate("loop_int2.sp", folder, ["loop_voltage.dat", "loop_current.dat"])
     loop_db, ugf2, _ = case_figures(folder, "loop")
@@ -272,7 +232,7 @@ def parameters(folder):
 
     params = {
         "fs": FS, "vref": VREF,
-        "cs1": first["cs"], "cdac1": first["cdac"], "ci1": first["ci"], "ng1": worst["noise_gain"],
+        "cs1": first["cs"], "cdac1": first["cdac"], "ci1": first["ci"], "ng1": charge["ng"],
         "a1": 10 ** (worst["low_gain"] / 20), "ugf1": worst["unity"], "slew1": slew1, "clip1": clip1,
         "cs2": second["cs"], "cdac2": second["cdac"], "ci2": second["ci"],
         "ng2": (second["cs"] + second["cdac"]) / second["cs"],
@@ -281,15 +241,14 @@ def parameters(folder):
         "trim_code": 0, **{f"trim_w{bit}": first[f"trim_w{bit}"] for bit in range(5)},
         # In the straight state the summing nodes sit at minus the offset, crossed at plus it.
         "vos1": (states["chop0"]["summing_difference"] - states["chop1"]["summing_difference"]) / 2,
-        "ktc_sigma": math.sqrt(4 * BOLTZMANN * kelvin / worst["cs1"]),
-        "ota_sigma": worst["sigma"], "ota_flicker": flicker, "flicker_low_hz": FLICKER_LOW_HZ,
+        "ktc_sigma": ktc(charge["cs1"], kelvin),
+        "ota_sigma": worst["sigma"] / charge["ng"], "ota_flicker": flicker, "flicker_low_hz": FLICKER_LOW_HZ,
         "seed": SEED,
     }
     for name, number in params.items():
         if not math.isfinite(number):
             raise BenchError(f"parameter {name} is not finite")
-    notes = {"estimate_v": totals[noisier], "white_density": math.sqrt(white),
-             "chop": chop, "cs1_measured": worst["cs1"]}
+    notes = {"estimate_v": totals[noisier], "white_density": math.sqrt(white), "chop": chop}
     return params, notes
 
 
@@ -305,7 +264,7 @@ def main():
         return 1
 
     print("Parameters from transistor runs at this corner; sndr_db comes from the behavioural model,")
-    print("noise_uv is an estimate from .noise and kT/C, as the model injects it.")
+    print("noise_uv is the estimate from the top-plate charge and kT/C that the model injects.")
     for name, number in params.items():
         print(f"param_{name} = {number:.6g}")
     print("chop_sequence: " + " ".join(f"{state:+d}" for state in notes["chop"]))

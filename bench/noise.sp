@@ -1,4 +1,4 @@
-* noise: sampled noise of the first integrator's summing nodes in its phase-2 network, loop closed
+* noise: charge that leaves with the first integrator's top plates in its phase-2 network, loop closed
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -25,6 +25,38 @@ Vbreak_p gate_p cp dc 0 ac 0
 Iinject_n 0 cn dc 0 ac 0
 Iinject_p cp 0 dc 0 ac 0
 
+* Charge of each top plate over Cs1, formed by a chain of noiseless VCVS, one for each net that
+* couples to the plate. .control sets the gains from the netlist's capacitors at this corner. The
+* last of each side is driven from ground and counts every other net as quiet.
+Eq0 qp1 0 xint1.tpp xint1.bsp 0
+Eq1 qp2 qp1 xint1.tpp xint1.bdp 0
+Eq2 qp3 qp2 xint1.tpp xint1.btp0 0
+Eq3 qp4 qp3 xint1.tpp xint1.btp1 0
+Eq4 qp5 qp4 xint1.tpp xint1.btp2 0
+Eq5 qp6 qp5 xint1.tpp xint1.btp3 0
+Eq6 qp7 qp6 xint1.tpp xint1.btp4 0
+Eq7 qp8 qp7 xint1.tpp sp 0
+Eq8 qp9 qp8 xint1.tpp sn 0
+Eq9 qp10 qp9 xint1.tpp xint1.tpn 0
+Eq10 qp11 qp10 xint1.tpp outp 0
+Eq11 qp12 qp11 xint1.tpp outn 0
+Eq12 qp13 qp12 xint1.tpp vcmi 0
+Eq13 qp qp13 xint1.tpp 0 0
+Eq14 qn1 0 xint1.tpn xint1.bsn 0
+Eq15 qn2 qn1 xint1.tpn xint1.bdn 0
+Eq16 qn3 qn2 xint1.tpn xint1.btn0 0
+Eq17 qn4 qn3 xint1.tpn xint1.btn1 0
+Eq18 qn5 qn4 xint1.tpn xint1.btn2 0
+Eq19 qn6 qn5 xint1.tpn xint1.btn3 0
+Eq20 qn7 qn6 xint1.tpn xint1.btn4 0
+Eq21 qn8 qn7 xint1.tpn sn 0
+Eq22 qn9 qn8 xint1.tpn sp 0
+Eq23 qn10 qn9 xint1.tpn xint1.tpp 0
+Eq24 qn11 qn10 xint1.tpn outn 0
+Eq25 qn12 qn11 xint1.tpn outp 0
+Eq26 qn13 qn12 xint1.tpn vcmi 0
+Eq27 qn qn13 xint1.tpn 0 0
+
 * output load as in loop_int1
 Xnext_p outp vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
 Xnext_n outn vcm vcmi p1 p1b p2 p2b vdd 0 int2_input
@@ -38,6 +70,14 @@ Cw_outn outn 0 20f
 alter ldc_p 1e15
 alter ldc_n 1e15
 alter ldc_cm 1e15
+
+* charge chain gains
+compose gains values `python3 $ROOT/bench/noise.py gains`
+let index = 0
+while index < length(gains)
+  alter eq$&index gain = gains[index]
+  let index = index + 1
+end
 
 * chopper straight (1), then crossed (0)
 foreach state 1 0
@@ -67,26 +107,10 @@ foreach state 1 0
   alter iinject_n acmag=0
   alter iinject_p acmag=0
 
-  * DAC gain and Cdac1 current from a differential reference swing
-  alter vrefp acmag=0.5
-  alter vrefn acmag=-0.5
-  ac lin 3 100 300
-  let output = v(outp) - v(outn)
-  let reference = v(refp) - v(refn)
-  let plate = i(vprobe_refp)
-  let drive = v(refp)
-  wrdata dac_chop$state{}.dat output reference plate drive
-  alter vrefp acmag=0
-  alter vrefn acmag=0
-
-  * noise densities at the summing nodes and at the outputs
-  noise v(sp,sn) vbreak_p dec 40 1 100meg
+  * top-plate charge density
+  noise v(qp,qn) vbreak_p dec 40 1 1g
   setplot previous
-  wrdata noise_sum_chop$state{}.dat onoise_spectrum
-  setplot const
-  noise v(outp,outn) vbreak_p dec 40 1 100meg
-  setplot previous
-  wrdata noise_out_chop$state{}.dat onoise_spectrum
+  wrdata noise_charge_chop$state{}.dat onoise_spectrum
   setplot const
 end
 .endc

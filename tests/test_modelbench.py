@@ -11,6 +11,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "bench"))
 
 import model  # noqa: E402
+import noise  # noqa: E402
 from margin import RecordError  # noqa: E402
 
 PERIOD = 1 / 16384
@@ -43,8 +44,8 @@ X1 A B cap_cmim w=5u l=5u
 """
 
 
-def mim(width, length):
-    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+def mim(width, length, area=1.5e-15):
+    return area * width * length + 40e-18 * 2 * (width + length)
 
 
 class ModelBenchTest(unittest.TestCase):
@@ -67,15 +68,15 @@ class ModelBenchTest(unittest.TestCase):
     # capacitors
 
     def test_spice_numbers(self):
-        self.assertAlmostEqual(model.value("35.6u"), 35.6e-6)
-        self.assertAlmostEqual(model.value("2f"), 2e-15)
-        self.assertAlmostEqual(model.value("1.5e-15"), 1.5e-15)
-        self.assertAlmostEqual(model.value("3meg"), 3e6)
-        with self.assertRaises(model.BenchError):
-            model.value("ten")
+        self.assertAlmostEqual(noise.value("35.6u"), 35.6e-6)
+        self.assertAlmostEqual(noise.value("2f"), 2e-15)
+        self.assertAlmostEqual(noise.value("1.5e-15"), 1.5e-15)
+        self.assertAlmostEqual(noise.value("3meg"), 3e6)
+        with self.assertRaises(RecordError):
+            noise.value("ten")
 
     def test_capacitors_of_an_integrator(self):
-        pairs = model.capacitances(self.netlist(), "integrator1")
+        pairs = model.capacitances(self.netlist(), "integrator1", 1.5e-15)
         figures = model.integrator_capacitors(pairs, trim=True)
         unit = mim(1.15, 1.15)
         self.assertAlmostEqual(figures["cs"], mim(10, 10), delta=1e-20)
@@ -88,13 +89,19 @@ class ModelBenchTest(unittest.TestCase):
     def test_missing_capacitor_fails(self):
         path = self.netlist(NETLIST.replace("X3 tpp bdp", "X3 tpp bzz"))
         with self.assertRaises(model.BenchError):
-            model.integrator_capacitors(model.capacitances(path, "integrator1"))
+            model.integrator_capacitors(model.capacitances(path, "integrator1", 1.5e-15))
+
+    def test_capacitors_at_a_corner(self):
+        pairs = model.capacitances(self.netlist(), "integrator1", 1.65e-15)
+        figures = model.integrator_capacitors(pairs)
+        self.assertAlmostEqual(figures["cs"], mim(10, 10, 1.65e-15), delta=1e-20)
+        self.assertAlmostEqual(figures["ci"], mim(30, 20, 1.65e-15), delta=1e-20)
 
     def test_missing_cell_fails(self):
-        with self.assertRaises(model.BenchError):
-            model.capacitances(self.netlist(), "integrator2")
-        with self.assertRaises(model.BenchError):
-            model.capacitances(os.path.join(self.folder.name, "absent.spice"), "integrator1")
+        with self.assertRaises(RecordError):
+            model.capacitances(self.netlist(), "integrator2", 1.5e-15)
+        with self.assertRaises(RecordError):
+            model.capacitances(os.path.join(self.folder.name, "absent.spice"), "integrator1", 1.5e-15)
 
     # integrator transients
 
@@ -194,6 +201,8 @@ class ModelBenchTest(unittest.TestCase):
         self.assertNotIn(".include ../cells/integrator1.spice", lines)
         self.assertIn(f".include {os.path.normpath(os.path.join(model.BENCH, '..', 'cells', 'bias.spice'))}", lines)
         self.assertIn(f".include {os.path.join(model.BENCH, 'loop_fixture.spi')}", lines)
+        self.assertIn(f"compose gains values `python3 {model.ROOT}/bench/noise.py gains`", lines)
+        self.assertFalse(any("$ROOT" in line for line in lines))
         self.assertEqual(lines[-2:], [".param vdd=1.08", ".end"])
 
 
