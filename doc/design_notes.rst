@@ -687,3 +687,57 @@ The stock flow's default reader (read_verilog -sv) stopped with a syntax error i
 declarations of rtl/trim_ctrl.sv. flow/trim_ctrl/config.mk selects the slang front end, which reads
 the file as it stands, and synthesis gave 177 flip-flops and 1818 cells after placement (CI run of
 6e80233).
+
+Noise counted at the top plates
+-------------------------------
+The noise bench of "First loop noise" was right only because its errors cancelled. It stopped the
+summing nodes' density at ten times the unity-gain frequency, although about 8 % of the sampled
+variance lies above it. It referred that noise with the output-to-summing-node ratio, which counts
+the summing node's own capacitance, although that capacitance gives its charge back at the next
+phase 2. And it took Cs1 from the reference current into Cdac1, which adds the bottom plate's
+wiring, so Cs1 read 2.30 pF to 2.54 pF where the MIM is 1.907 pF at cap_typ.
+
+The bench now counts the charge that the top-plate node T of each side carries away when its
+phase-2 switch opens, the sum of C_k (V_T - V_k) over every capacitor on T. A chain of VCVS in
+bench/noise.sp forms it over Cs1, one element for each bottom plate, both summing nodes and
+outputs, the other top plate and V_CMI. A last element, driven from ground, takes every other net
+(supplies, clocks and references) as quiet. VCVS are noiseless in .noise. The chain's gains come from the netlist
+at the corner's MIM area (cap_cmim is 1.5 fF/um2 at cap_typ, 1.1 times at cap_wcs and 0.9 times at
+cap_bcs, plus 40 aF/um of edge; the extracted wiring is fixed). A deck cannot include a file
+written at run time, so .control reads the gains from ``python3 bench/noise.py gains`` in
+backquotes, which parses cells.spice and the header in the run folder. The difference of the two
+sides is the input-referred sampled noise, integrated from 1 kHz to 1 GHz, and the noise gain is
+NG = C_T / Cs1. The model takes its white and 1/f OTA noise from the same density divided by NG,
+and NG itself as ng1.
+
+Hand runs of the noise bench (signoff sim) on the extracted first integrator at commit b216162:
+
+===================  ========  =========  ========
+Corner               typical   slow_cold  fast_hot
+===================  ========  =========  ========
+Cs1                  1.907 pF  2.097 pF   1.717 pF
+NG = C_T / Cs1       2.129     2.120      2.139
+sampled noise        177.4 uV  140.3 uV   213.5 uV
+kT/C, in band        5.83 uV   4.90 uV    6.89 uV
+noise                12.53 uV  10.04 uV   15.02 uV
+earlier count        12.48 uV  10.90 uV   14.91 uV
+===================  ========  =========  ========
+
+NG varies with the corner because the wiring does not scale with the MIM. With NG 2.129 in place of
+2.414 the model at typical read 82.84 dB against 83.02 dB, and its spectrum 12.74 uV of in-band
+noise against the injected estimate of 12.53 uV (hand run of the model bench).
+
+The chop bench checks the same NG on the offset in a run of its own with the chopper held
+straight. 1 kohm from the chop flip-flop's slave node to ground overrides its 1 um transmission
+gates, so CH stays high from release while the clock generator's drivers still drive the chopper.
+The 5 mV gate source steps in the phase 1 between two one-period windows of the same DAC level.
+The shift read 10.50 mV, 10.65 mV and 10.50 mV at typical, slow_cold and fast_hot, an NG of 2.10,
+2.13 and 2.10 against 2.129, 2.120 and 2.139 from the capacitors (signoff sim on dccfda7,
+extracted first integrator).
+
+The same bench thins the fixture's step guard to a vertex every 25 ns, because the 4 ns guard
+took about 500 of the 630 time points of each sample period. Each run now takes 240 to 280 points
+a sample period, and at typical the three runs took 6684 points and 57 s of CPU against 11,798
+points and 81 s for the two chopped runs before. The chopped readings lost some resolution with
+it. gate_shift_uv read 3.0 uV at typical against 0.3 uV, and 9.1 uV at fast_hot against 2.2 uV
+with the 4 ns guard (hand run of the same deck), which is the time step's own scatter.
