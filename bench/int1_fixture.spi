@@ -4,7 +4,8 @@
 * Release comes one sample period earlier than in the modulator bench, on the same CLK edge
 * parity, because the reset time costs as much CPU a microsecond as the counted periods.
 .param release={100u - period}
-* The benches read v1 up to the eighth CLKS rise, 8.49 periods after release.
+* The chop bench reads v1 up to the eighth CLKS rise, 8.49 periods after release. The offset and
+* trim benches set their own stop times.
 .param stop_time={release + 8.75 * period}
 
 * trim code, two's complement
@@ -20,15 +21,22 @@ Rinp vcm inp 2.5k
 Rinn vcm inn 2.5k
 
 * trim pins, each tied to the supply or to ground through 1 kohm
-Etrim0 trim0_source 0 vdd 0 {bit0}
+* Each bit's level (0 or 1) sits on a source of its own, so a bench can step the code within a run
+* with a PWL, and the pin follows a supply step.
+Vcode0 code0 0 {bit0}
+Btrim0 trim0_source 0 v = v(vdd) * v(code0)
 Rtrim0 trim0_source trim0 1k
-Etrim1 trim1_source 0 vdd 0 {bit1}
+Vcode1 code1 0 {bit1}
+Btrim1 trim1_source 0 v = v(vdd) * v(code1)
 Rtrim1 trim1_source trim1 1k
-Etrim2 trim2_source 0 vdd 0 {bit2}
+Vcode2 code2 0 {bit2}
+Btrim2 trim2_source 0 v = v(vdd) * v(code2)
 Rtrim2 trim2_source trim2 1k
-Etrim3 trim3_source 0 vdd 0 {bit3}
+Vcode3 code3 0 {bit3}
+Btrim3 trim3_source 0 v = v(vdd) * v(code3)
 Rtrim3 trim3_source trim3 1k
-Etrim4 trim4_source 0 vdd 0 {bit4}
+Vcode4 code4 0 {bit4}
+Btrim4 trim4_source 0 v = v(vdd) * v(code4)
 Rtrim4 trim4_source trim4 1k
 
 * first integrator with its bias, clocks and next stage

@@ -9,15 +9,18 @@
 .include ../cells/clockgen.spice
 .include int1_fixture.spi
 
-
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
-.tran 2u {stop_time}
+.tran 2u {8.2 * period}
 
 .control
+* one code a run, one chop period from the fifth CLKS rise
+* The codes are not stepped within one run, because the reading still drifts after reset without
+* mismatch, and a code read in a later window would not agree with its own run (design notes,
+* "Offset windows of one chop period").
 let period = 1 / 16384
-let counted = 4
-let first = 4
+let counted = 2
+let first = 5
 let final = first + counted
 let codes = vector(5)
 let codes[0] = -16
@@ -33,7 +36,7 @@ while point < 5
   let unsigned = codes[point] + 32 * (codes[point] lt 0)
   foreach bit 0 1 2 3 4
     let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
-    alter Etrim$bit gain = $&level
+    alter Vcode$bit dc = $&level
   end
   run
   rusage tranpoints

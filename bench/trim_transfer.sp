@@ -11,13 +11,13 @@
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
-.tran 2u {stop_time}
+.tran 2u {8.2 * period}
 
 .control
-* same window as the trim bench: 4 periods from the fourth CLKS rise
+* one chop period from the fifth CLKS rise, as the trim bench reads each code
 let period = 1 / 16384
-let counted = 4
-let first = 4
+let counted = 2
+let first = 5
 let final = first + counted
 run
 rusage tranpoints
