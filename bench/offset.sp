@@ -11,13 +11,12 @@
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
-.tran 2u {stop_time}
 
 .control
 * Every vector that lives across runs is made before the first run, in the constant plot,
 * because a vector made after a run belongs to that run's plot and is gone after the next one.
 let step = 0.75e-3
-let tie = 0.34e-3
+let half_step = 0.34e-3
 let period = 1 / 16384
 let release = 100e-6 - period
 
@@ -44,7 +43,7 @@ let reset = 0 * vector(10)
 let supply = 0 * vector(6)
 
 * runs: 0 code 0, 1 rounded code, 2 neighbour (each at 27 C and 1.2 V), 3 supply step
-let kinds = vector(6)
+let kinds = 0 * vector(6)
 let temps = 27 + 0 * vector(6)
 let highs = 1.2 + 0 * vector(6)
 let lows = 1.2 + 0 * vector(6)
@@ -103,7 +102,7 @@ while point <= last
     let k = k + 1
   end
 
-  * The step falls in one DAC pulse, high or low, which gets two more vertices.
+  * The step falls in a high DAC pulse, which gets two more vertices.
   let k = 0
   let j = 0
   while k < pulses
@@ -132,13 +131,6 @@ while point <= last
     let dac[j + 2] = t0 + period + 10n
     let dac[j + 3] = 0
     let j = j + 4
-    if t0 + period < supply_step
-      if t0 + 2 * period > supply_step
-        let dac[j] = supply_step
-        let dac[j + 2] = supply_step + ramp
-        let j = j + 4
-      end
-    end
     let k = k + 1
   end
   let reset[2] = release
@@ -218,7 +210,7 @@ while point <= last
   * less, and the better of the two is kept, as the trim controller does.
   if kinds[point] < 2
     if scheduled = 0
-      if abs(residual) > tie
+      if abs(residual) > half_step
         let neighbour = chosen - 1 + 2 * (residual lt 0)
         if neighbour >= -16
           if neighbour <= 15
@@ -239,6 +231,7 @@ while point <= last
       let residual = offsets[point]
     end
   end
+
   * the four extremes: 1.32 V then 1.08 V in one run at each temperature
   if kinds[point] < 3
     if scheduled = 0
