@@ -687,3 +687,69 @@ The stock flow's default reader (read_verilog -sv) stopped with a syntax error i
 declarations of rtl/trim_ctrl.sv. flow/trim_ctrl/config.mk selects the slang front end, which reads
 the file as it stands, and synthesis gave 177 flip-flops and 1818 cells after placement (CI run of
 6e80233).
+
+Offset windows of one chop period
+---------------------------------
+The offset bench was the largest part of CI, about 1.5 million of its 2.4 million transient time
+points: 8 or 9 runs a sample, each 8.75 periods after release. It now reads one chop period (2
+sample periods) from the fifth to the seventh CLKS rise, which keeps the centre of the older
+window, and it runs three transients a sample:
+
+=========  ============================================  ====================
+Run        Content                                       Length after t = 0
+=========  ============================================  ====================
+27 C       code 0 at 1.2 V                               8.2 periods
+-40 C      trimmed code at 1.32 V, then 1.08 V           14.2 periods
+105 C      trimmed code at 1.32 V, then 1.08 V           14.2 periods
+=========  ============================================  ====================
+
+The 27 C points at 1.08 V and 1.32 V lie inside the four extremes and are no longer run. Where
+the rounded code is not 0, it gets a 27 C run of its own, and a neighbour run follows only where
+the reading lies more than 0.34 mV (half the smallest step) from zero. In the two-supply runs the
+supply, the clock, DAC and reset levels (PWL sources built by the deck) and the trim pins step
+together in the phase 1 after the first window, 0.225 periods before the eighth CLKS rise, with a
+1 us ramp, and the second window reads from the eleventh to the thirteenth CLKS rise.
+
+We met three problems on the way.
+
+* The drift after reset (see "Offset reading after reset") is not linear, so the centred window
+  of one chop period reads less than the 4-period window. In a record of sample 1 at -40 C and
+  1.08 V (hand run on 9eda647, extracted first integrator), the chop periods from the first five
+  CLKS rises read 0.50, 0.61, 0.47, 0.43 and 0.28 mV, then 0.15 mV to 0.19 mV up to the fifteenth
+  rise. The fourth to eighth rise read 0.33 mV, the fifth to seventh 0.28 mV.
+* A supply step upsets the reading for about three periods. Against a run held at the second
+  supply, the windows that begin at the ninth to the twelfth CLKS rise read (same record, sample 1,
+  hand runs, mV):
+
+  ========================  ======  ======  ======  ======
+  Step                      9th     10th    11th    12th
+  ========================  ======  ======  ======  ======
+  1.08 V to 1.32 V, -40 C   +0.061  +0.062  +0.019  +0.004
+  1.32 V to 1.08 V, -40 C   -0.059  -0.068  -0.025  -0.011
+  1.32 V to 1.08 V, 105 C   -0.067  -0.049  -0.013  +0.004
+  ========================  ======  ======  ======  ======
+
+  The second window begins at the eleventh rise, where the error is within the
+  0.01 mV to 0.02 mV that neighbouring windows of one record differ by. The higher supply goes
+  first because it read more at both temperatures in every sample of the 4-period bench at
+  typical (hand run on 9eda647).
+* Codes stepped within one run do not read the same transfer. The trim bench read its five codes
+  in one run, one window each with the code stepped in the phase 1 before the window, and got
+  -12.193, -0.560, 0.187, 0.824 and 11.738 mV against -12.161, -0.582, 0.208, 0.886 and 11.787 mV
+  with one code a run (hand runs on fb41775 and 9eda647). Without mismatch the reading still
+  falls after reset: a run that held code 0 over the same five windows read 0.212, 0.193, 0.176,
+  0.163 and 0.155 mV. The trim bench keeps one code a run and the offset bench compares a code
+  with its neighbour only in windows at the same time after reset.
+
+At typical with 10 mismatch samples (hand runs of the offset bench on 9eda647 and on 32de689,
+extracted first integrator) every code stayed 0, the untrimmed offsets moved by -0.036 mV to
++0.023 mV and the trimmed offsets by -0.059 mV to +0.034 mV. Samples 1 and 2 fell most, by
+0.059 mV and 0.057 mV, both at -40 C and 1.32 V, where the shorter window reads less of the drift.
+A sample took 23,427 to 23,622 time points against 48,386 to 48,895 before: 5,212 to 5,307 for the
+27 C run and 8,988 to 9,226 for each two-supply run, about 640 a sample period. The trim bench
+with one code a run read within 0.004 mV of the 4-period bench at every code, in 26,097 time
+points against 29,422 (hand runs on fb41775 and 9eda647).
+
+In the first stepped trim run the code did not step at all. ngspice reads ``$bit[pwl]`` in
+``alter @Vcode$bit[pwl]`` as an index into the variable bit, so the alter silently reached
+nothing; ``@Vcode{$bit}[pwl]`` works.
