@@ -750,6 +750,11 @@ A sample took 23,427 to 23,622 time points against 48,386 to 48,895 before: 5,21
 with one code a run read within 0.004 mV of the 4-period bench at every code, in 26,097 time
 points against 29,422 (hand runs on fb41775 and 9eda647).
 
+With 2 samples at slow_cold and at fast_hot (hand runs on 54e7740) every code stayed 0 as well,
+and a sample took 23,297 to 23,559 time points. Sample 1 at fast_hot read 0.357 mV at code 0, past
+the half step, so the bench ran code -1 at 27 C, which read -0.465 mV, and kept code 0. That
+sample took 28,833 time points, and its trimmed offset is 0.391 mV, at -40 C and 1.32 V.
+
 In the first stepped trim run the code did not step at all. ngspice reads ``$bit[pwl]`` in
 ``alter @Vcode$bit[pwl]`` as an index into the variable bit, so the alter silently reached
 nothing; ``@Vcode{$bit}[pwl]`` works.
