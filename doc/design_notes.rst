@@ -599,7 +599,8 @@ one. The untrimmed offsets at typical (0.15 mV to 0.33 mV) and the codes (all 0)
 run of b5946d4 to within 0.07 mV, the trim transfer to within 0.02 mV, and each sample takes 17 %
 fewer time points (48,386 to 48,895 against 58,736). The drift itself is not traced yet; it comes
 with mismatch only, so the OTA's offset settling with its bias after the clamps release is the
-likely cause.
+likely cause. The offset and trim benches have since moved to one chop period (see "Offset windows
+of one chop period"), where a smaller drift shows without mismatch too.
 
 Gain window's input
 -------------------
@@ -715,8 +716,8 @@ We met three problems on the way.
 * The drift after reset (see "Offset reading after reset") is not linear, so the centred window
   of one chop period reads less than the 4-period window. In a record of sample 1 at -40 C and
   1.08 V (hand run on 9eda647, extracted first integrator), the chop periods from the first five
-  CLKS rises read 0.50, 0.61, 0.47, 0.43 and 0.28 mV, then 0.15 mV to 0.19 mV up to the fifteenth
-  rise. The fourth to eighth rise read 0.33 mV, the fifth to seventh 0.28 mV.
+  CLKS rises read 0.50, 0.61, 0.47, 0.43 and 0.28 mV, then 0.22 mV, and 0.15 mV to 0.19 mV from
+  the seventh to the fifteenth rise. The fourth to eighth rise read 0.33 mV, the fifth to seventh 0.28 mV.
 * A supply step upsets the reading for about three periods. Against a run held at the second
   supply, the windows that begin at the ninth to the twelfth CLKS rise read (same record, sample 1,
   hand runs, mV):
@@ -729,16 +730,16 @@ We met three problems on the way.
   1.32 V to 1.08 V, 105 C   -0.067  -0.049  -0.013  +0.004
   ========================  ======  ======  ======  ======
 
-  The second window begins at the eleventh rise, where the error is within the
-  0.01 mV to 0.02 mV that neighbouring windows of one record differ by. The higher supply goes
-  first because it read more at both temperatures in every sample of the 4-period bench at
-  typical (hand run on 9eda647).
+  The second window begins at the eleventh rise, where the error is at most 0.025 mV, about what
+  neighbouring windows of one record differ by. The higher supply goes first because it read more
+  at both temperatures in every sample of the 4-period bench at typical (hand run on 9eda647).
 * Codes stepped within one run do not read the same transfer. The trim bench read its five codes
   in one run, one window each with the code stepped in the phase 1 before the window, and got
   -12.193, -0.560, 0.187, 0.824 and 11.738 mV against -12.161, -0.582, 0.208, 0.886 and 11.787 mV
-  with one code a run (hand runs on fb41775 and 9eda647). Without mismatch the reading still
-  falls after reset: a run that held code 0 over the same five windows read 0.212, 0.193, 0.176,
-  0.163 and 0.155 mV. The trim bench keeps one code a run and the offset bench compares a code
+  with one code a run (hand runs of a stepping copy of the trim deck and of the trim bench on
+  9eda647). Without mismatch the reading still falls after reset: the first stepping run, whose
+  code stayed at 0 (below), read 0.212, 0.193, 0.176, 0.163 and 0.155 mV in the same five
+  windows. The trim bench keeps one code a run and the offset bench compares a code
   with its neighbour only in windows at the same time after reset.
 
 At typical with 10 mismatch samples (hand runs of the offset bench on 9eda647 and on 32de689,
@@ -750,8 +751,9 @@ A sample took 23,427 to 23,622 time points against 48,386 to 48,895 before: 5,21
 with one code a run read within 0.004 mV of the 4-period bench at every code, in 26,097 time
 points against 29,422 (hand runs on fb41775 and 9eda647).
 
-With 2 samples at slow_cold and at fast_hot (hand runs on 54e7740) every code stayed 0 as well,
-and a sample took 23,297 to 23,559 time points. Sample 1 at fast_hot read 0.357 mV at code 0, past
+With 2 samples at slow_cold and at fast_hot (hand runs on 32de689 and 54e7740, whose decks differ
+only in an unused .tran line and branch) every code stayed 0 as well, and a sample took 23,297 to
+23,559 time points. Sample 1 at fast_hot read 0.357 mV at code 0, past
 the half step, so the bench ran code -1 at 27 C, which read -0.465 mV, and kept code 0. That
 sample took 28,833 time points, and its trimmed offset is 0.391 mV, at -40 C and 1.32 V.
 
