@@ -15,9 +15,9 @@
 
 .control
 * one code a run, one chop period from the fifth CLKS rise
-* The codes are not stepped within one run, because the reading still drifts after reset without
-* mismatch, and a code read in a later window would not agree with its own run (design notes,
-* "Offset windows of one chop period").
+* Codes are not stepped within a run. The reading still drifts after reset without mismatch, so a
+* code read in a later window reads less than in a run of its own (design notes, "Offset windows
+* of one chop period").
 let period = 1 / 16384
 let counted = 2
 let first = 5
