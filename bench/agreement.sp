@@ -23,7 +23,7 @@
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(inp) v(inn) v(vdd)
-.tran 2u {stop_time}
+.tran 2u {stop_time} 0 6u
 
 .control
 run

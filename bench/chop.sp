@@ -22,22 +22,10 @@ Rhold xclock.xchop.slave 0 1e15
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
-.tran 2u {stop_time}
+.tran 2u {stop_time} 0 6u
 
 .control
 let period = 1 / 16384
-
-* step guard thinned to a vertex every 25 ns
-* The fixture's guard steps every 4 ns for 200 ns after each CLK rising edge, which costs about
-* 500 of some 630 time points a sample period. These readings need only a short step at the edges.
-let guard = vector(20) * 0
-let vertex = 1
-while vertex <= 8
-  let guard[2 * vertex] = period / 8 + vertex * 25n
-  let vertex = vertex + 1
-end
-let guard[18] = period / 2
-alter @vguard[pwl] = [ $&guard ]
 
 * Readings 4 sample periods apart see the chopper in the same state, so the count spans whole
 * chop periods.
@@ -70,7 +58,7 @@ alter rhold 1k
 let step_end = straight_step + 10n
 alter vgate_p dc = 0
 alter @vgate_p[pwl] = [ 0 0 $&straight_step 0 $&step_end 5m ]
-tran 2u $&straight_stop
+tran 2u $&straight_stop 0 6u
 rusage tranpoints
 foreach rise 2 3 4 5
   meas tran edge_$rise when v(clks)=0.5 rise=$rise

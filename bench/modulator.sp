@@ -23,7 +23,7 @@
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(bs) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(inp) v(inn) v(vdd) v(refp) v(refn) v(vcm)
 .save i(Vdd) i(Vrefp) i(Vrefn) i(Vvcm)
-.tran 2u {stop_time}
+.tran 2u {stop_time} 0 6u
 
 * pin currents over 128 whole periods
 .meas tran idd avg i(Vdd) from={release + 20 * period} to={release + 148 * period}

@@ -19,5 +19,7 @@ Xdut vdd 0 inp inn refp refn vcm clk rst_n trim0 trim1 trim2 trim3 trim4 bs clks
 * next stage on BS and CLKS: a standard-cell input and its wire
 Xbs_load bs_next bs vdd 0 sg13g2_inv_1
 Cbs_wire bs 0 20f
+Cbs_next bs_next 0 10f
 Xclks_load clks_next clks vdd 0 sg13g2_inv_1
 Cclks_wire clks 0 20f
+Cclks_next clks_next 0 10f

@@ -161,7 +161,7 @@ while point <= last
   option temp = $&level
 
   let level = stops[windows - 1]
-  tran 2u $&level
+  tran 2u $&level 0 6u
   rusage tranpoints
   let v1 = v(v1p) - v(v1n)
   let window = 0

@@ -22,7 +22,7 @@ Bcm_error cm_error 0 v=(v(xdut.g1p) + v(xdut.g1n)) / 2 - v(xdut.vcmi)
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(cm_error) v(clks)
-.tran 2u {stop_time}
+.tran 2u {stop_time} 0 6u
 .meas tran error_high max v(cm_error) from={release - 10u} to={stop_time}
 .meas tran error_low min v(cm_error) from={release - 10u} to={stop_time}
 .meas tran cm_error_mv param='max(abs(error_high), abs(error_low)) * 1e3'

@@ -11,7 +11,7 @@
 
 .options method=gear reltol=1e-3 trtol=30 abstol=1e-11 vntol=1e-5 noopiter
 .save v(clks) v(v1p) v(v1n)
-.tran 2u {8.2 * period}
+.tran 2u {8.2 * period} 0 6u
 
 .control
 * one code a run, one chop period from the fifth CLKS rise

@@ -6,6 +6,7 @@
 .subckt clockgen_inv a y vdd vss
 XMN y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 XMP y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ twice n
+XCy y vss cap_cmim w=3.6u l=3.6u $ 20 fF, slow edge
 .ends
 
 .subckt clockgen_nand2 a b y vdd vss
@@ -62,11 +63,13 @@ XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 300 fF edge
 XMN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 300 fF edge
 XMP1 mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 300 fF edge, two in series
 XMP2 y b mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 300 fF edge, two in series
+XCmid mid vss cap_cmim w=3.6u l=3.6u $ 20 fF, slow stack node
 .ends
 
 .subckt clockgen_drive_nand2 a b y vdd vss
 XMN1 y a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 300 fF edge, two in series
 XMN2 mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 300 fF edge, two in series
+XCmid mid vss cap_cmim w=3.6u l=3.6u $ 20 fF, slow stack node
 XMP1 y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 300 fF edge
 XMP2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 300 fF edge
 .ends
@@ -94,6 +97,7 @@ Xdrive_rstb hold RSTB VDD VSS clockgen_drive_inv
 Xnext q hold next VDD VSS clockgen_nor2
 Xdivider next clock clock_n hold run q q_n VDD VSS clockgen_dff
 Xdrive_clks q_n CLKS VDD VSS clockgen_drive_inv
+XCclks CLKS VSS cap_cmim w=5.6u l=5.6u $ 50 fF, slow output edge
 
 * delay line
 * main phases end at d1, the other phase starts at late

@@ -1,15 +1,18 @@
 * comparator: StrongARM latch, NAND SR latch, output buffers
 
 .subckt comparator_inv a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives one gate and 30 fF
-XMP y a vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ drives 40 fF, l=0.3u leaks 7x less
+XMN y a vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ weak, slow edge
+XMP y a vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ weak, slow edge, low leakage
+XCy y vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow edge
 .ends
 
 .subckt comparator_buf a y vdd vss
-XMN1 mid a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, equal load on both outputs
-XMP1 mid a vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ small, equal load on both outputs
-XMN2 y mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives one NAND input
-XMP2 y mid vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ drives one NAND input
+XMN1 mid a vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ small, equal load on both outputs
+XMP1 mid a vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 $ small, equal load on both outputs
+XCmid mid vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow edge
+XMN2 y mid vss vss sg13_lv_nmos w=0.3u l=1u ng=1 $ drives one NAND input
+XMP2 y mid vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 $ drives one NAND input
+XCy y vss cap_cmim w=5.6u l=5.6u $ 50 fF, slow edge
 .ends
 
 .subckt comparator_nand2 a b y vdd vss
@@ -51,10 +54,10 @@ XMpre_op out_p strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ precharge has 30
 XMpre_on out_n strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ precharge has 30 us, low leakage
 XMpre_dp drain_p strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ clears the input pair drains
 XMpre_dn drain_n strobe VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 $ clears the input pair drains
-XCout_p out_p VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows regeneration
-XCout_n out_n VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows regeneration
-XCdrain_p drain_p VSS cap_cmim w=8.1u l=8.1u $ 100 fF, slows regeneration
-XCdrain_n drain_n VSS cap_cmim w=8.1u l=8.1u $ 100 fF, slows regeneration
+XCout_p out_p VSS cap_cmim w=16.2u l=16.2u $ 400 fF, slows regeneration
+XCout_n out_n VSS cap_cmim w=16.2u l=16.2u $ 400 fF, slows regeneration
+XCdrain_p drain_p VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows regeneration
+XCdrain_n drain_n VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows regeneration
 
 * SR latch, set by out_p low, reset by out_n low or RST
 * Buffers keep the latch off the StrongARM outputs. Its gates load them
@@ -64,8 +67,8 @@ Xbuf_n out_n reset_n VDD VSS comparator_buf
 Xset set_n latch_qb latch_q VDD VSS comparator_nand2
 Xreset reset_n latch_q rst_n latch_qb VDD VSS comparator_nand3
 
-XClatch_q latch_q VSS cap_cmim w=8.1u l=8.1u $ 100 fF, slows the SR loop
-XClatch_qb latch_qb VSS cap_cmim w=8.1u l=8.1u $ 100 fF, slows the SR loop
+XClatch_q latch_q VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows the SR loop
+XClatch_qb latch_qb VSS cap_cmim w=11.4u l=11.4u $ 200 fF, slows the SR loop
 
 * output buffers
 Xdrive_q latch_qb Q VDD VSS comparator_inv

@@ -736,13 +736,6 @@ The shift read 10.50 mV, 10.65 mV and 10.50 mV at typical, slow_cold and fast_ho
 2.13 and 2.10 against 2.129, 2.120 and 2.139 from the capacitors (signoff sim on dccfda7,
 extracted first integrator).
 
-The same bench thins the fixture's step guard to a vertex every 25 ns, because the 4 ns guard
-took about 500 of the 630 time points of each sample period. Each run now takes 240 to 280 points
-a sample period, and at typical the three runs took 6684 points and 57 s of CPU against 11,798
-points and 81 s for the two chopped runs before. The chopped readings lost some resolution with
-it. gate_shift_uv read 3.0 uV at typical against 0.3 uV, and 9.1 uV at fast_hot against 2.2 uV
-with the 4 ns guard (hand run of the same deck), which is the time step's own scatter.
-
 Offset windows of one chop period
 ---------------------------------
 The offset bench was the largest part of CI, about 1.5 million of its 2.4 million transient time
