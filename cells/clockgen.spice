@@ -63,13 +63,11 @@ XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 300 fF edge
 XMN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 300 fF edge
 XMP1 mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 300 fF edge, two in series
 XMP2 y b mid vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 300 fF edge, two in series
-XCmid mid vss cap_cmim w=3.6u l=3.6u $ 20 fF, slow stack node
 .ends
 
 .subckt clockgen_drive_nand2 a b y vdd vss
 XMN1 y a mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 300 fF edge, two in series
 XMN2 mid b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 300 fF edge, two in series
-XCmid mid vss cap_cmim w=3.6u l=3.6u $ 20 fF, slow stack node
 XMP1 y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 300 fF edge
 XMP2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ 300 fF edge
 .ends

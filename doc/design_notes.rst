@@ -807,3 +807,66 @@ sample took 28,833 time points, and its trimmed offset is 0.391 mV, at -40 C and
 In the first stepped trim run the code did not step at all. ngspice reads ``$bit[pwl]`` in
 ``alter @Vcode$bit[pwl]`` as an index into the variable bit, so the alter silently reached
 nothing; ``@Vcode{$bit}[pwl]`` works.
+
+Lighter step guard
+------------------
+The 4 ns guard put about 500 of the 613 time points of each sample period into the 200 ns after
+the two CLK rises, and CI ran past its time on a host half as fast (section "Step guard cost").
+A lighter guard needed the circuits fixed first, so we looked for every node that still ran away.
+The diagnostic ngspice, which restarts each retried step from the last accepted solution and
+names the first device that returns a NaN, ran the modulator decks of the landed design with no
+guard (hand runs at commit 9eda647, first integrator extracted, 295.6 periods):
+
+=========  ======  =======================================================================
+Corner     Events  Devices, time after the CLK rise, step tried
+=========  ======  =======================================================================
+slow_cold  8       comparator buffer, SR latch and QB driver (4), clock driver of P2B (2),
+                   BS next stage (1), all 26 ns to 190 ns, steps of 7.8 ns to 25 ns
+typical    1       StrongARM latch, 78 ns, 12.5 ns
+fast_hot   1       clock driver of DPB, 98 ns, 12.1 ns
+=========  ======  =======================================================================
+
+Each one is a node whose own time constant was far below the step tried there. QB drove nothing
+at all, and the next stages' outputs on BS and CLKS were unloaded. We slowed them:
+
+- comparator: the StrongARM's outputs 400 fF and drains 200 fF (were 200 fF and 100 fF), the SR
+  latch nodes 200 fF (were 100 fF), and the buffers and output inverters 1 um long with 50 fF on
+  each of their nodes, QB included;
+- clock generator: 20 fF on every inverter output, and 50 fF on CLKS;
+- modulator fixture: 10 fF on the outputs of the next-stage inverters on BS and CLKS.
+
+With no guard, the same decks then listed 1, 1 and 0 events (the QB driver's input at 190 ns,
+the CLKS next stage at 168 ns), and with 50 fF on CLKS 2 events at slow_cold (the SR latch's reset
+gate at 212 ns with a 27 ns step, and the second integrator's output at 128 ns with a 15 ns step).
+So no guard at all is still not safe, but every step that ran away is now 15 ns or more. Those
+runs also had 20 fF on the stack node of every clock driver. It made the operating point fail at
+-40 C and 1.32 V at slow_cold in every offset sample, because the MIM's 55 mohm series resistor
+hangs on a node that two off devices leave floating, and at typical one sample started in
+another state and read 0.96 mV after trim (signoff sim of the offset bench at commit e038ccb). It
+was taken out, and without it the offset bench converged in all 30 samples. The
+comparator decides 151 ns to 188 ns after its strobe (comparator bench at the three corners),
+against 70 ns to 83 ns before, which is still nothing against the 30 us of phase 1. Power at
+typical rose from 3.525 uW to 3.547 uW.
+
+Guards tried on the slowed circuits, diagnostic ngspice, 271.6 periods with 4 settling periods:
+
+====================================  ==========  ====================  =======================
+Guard                                 Events      Time points           Gain
+====================================  ==========  ====================  =======================
+none                                  2 (slow)    61,568 (slow_cold)    0.999475 (slow_cold)
+16 ns, 32 ns to 192 ns                0, 0, 0     88,099 to 93,146      0.999597, 0.999433,
+                                                                        0.999335
+20 ns, 40 ns to 200 ns                0 (typ)     84,543 (typical)
+20 ns, 40 ns to 200 ns, 6 us at most  0, 0, 0     80,609 to 80,715      0.999599, 0.999457,
+                                                                        0.999318
+the same, no stack-node MIMs          0, 0, 0     79,367 to 80,985      0.999595, 0.999476,
+                                                                        0.999260
+====================================  ==========  ====================  =======================
+
+The last two keep every step under about 8 ns from 40 ns to 200 ns after each CLK rise, half the
+shortest step that ran away, at 292 to 298 points a sample period against 613. The 6 us limit on the
+step (the benches' .tran had 2 us) saves 14 points a period where every node is settled, and moved
+no gain by more than 3e-5. BS now changes up to 284 ns after the CLK rise at slow_cold, beyond the
+guard, where the comparator's own time constant keeps ngspice's steps short. The diagnostic build
+retries rejected steps from another starting point than the stock ngspice, so its runs only find
+the weak nodes, and only the stock runs of signoff count.
