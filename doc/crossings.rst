@@ -73,12 +73,15 @@ Results
 Every figure below comes from the schematic, with the cells of commit 44ac2a1, where Cs1 is
 1.91 pF. The crossed configuration simulates the first integrator from its schematic, not from
 its extraction. The runs are those of ``make crossings`` on 2026-12-22 from 22:24 to 22:29 UTC,
-and each line names its own command and start time. Every phase margin is taken from the loop
+and each line names its own command and start time. The clock generator and the comparator were
+run again on the cells of commit ddbbd8e, after their nodes were slowed for the lighter step
+guard, and their lines give those runs. Every phase margin is taken from the loop
 gain that the voltage and the current injection give together at the break.
 
 No block stopped working and no row was missed at any crossing. The least slack is in the clock
-generator with slow transistors and fast passives, where the shortest RC delay line leaves a
-non-overlap of 23 ns against the 20 ns row and an advance of 9 ns against 5 ns. At the same
+generator at fast_hot_low_supply, with a non-overlap of 27 ns against the 20 ns row and an
+advance of 12 ns against 5 ns (23 ns and 9 ns with slow transistors and fast passives before the
+clock generator's nodes were slowed). At the same
 crossing V_CMI reads 282.8 mV, 17 mV inside the top of its window. The first integrator's
 phase-2 margin is least at slow_cold (77.0 deg), and its common-mode loop has its least margin
 in phase 1 at slow_cold (83.2 deg).
@@ -124,21 +127,21 @@ Clock generator
      - Result
      - Run
    * - slow_cold
-     - clock_nonoverlap 33 ns; clock_advance 14 ns; clock_reset 1
+     - clock_nonoverlap 48 ns; clock_advance 23 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner slow_cold``, 2026-12-22 22:24 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - fast_hot_low_supply
-     - clock_nonoverlap 25 ns; clock_advance 10 ns; clock_reset 1
+     - clock_nonoverlap 27 ns; clock_advance 12 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner fast_hot_low_supply``, 2026-12-22 22:24 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - slow_mos_fast_rc
-     - clock_nonoverlap 23 ns; clock_advance 9 ns; clock_reset 1
+     - clock_nonoverlap 28 ns; clock_advance 13 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner slow_mos_fast_rc``, 2026-12-22 22:25 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - fast_mos_slow_rc
-     - clock_nonoverlap 35 ns; clock_advance 15 ns; clock_reset 1
+     - clock_nonoverlap 39 ns; clock_advance 18 ns; clock_reset 1
      - met (at least 20); met (at least 5); met (at least 1)
-     - ``signoff sim crossings/crossings.toml clockgen --corner fast_mos_slow_rc``, 2026-12-22 22:25 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
 
 Comparator
 ~~~~~~~~~~
@@ -151,21 +154,21 @@ Comparator
      - Result
      - Run
    * - slow_cold
-     - comparator_errors 0; comparator_decision 82.67358 ns
+     - comparator_errors 0; comparator_decision 187.8 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner slow_cold``, 2026-12-22 22:25 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - fast_hot_low_supply
-     - comparator_errors 0; comparator_decision 71.1888 ns
+     - comparator_errors 0; comparator_decision 157.4 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner fast_hot_low_supply``, 2026-12-22 22:26 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - slow_mos_fast_rc
-     - comparator_errors 0; comparator_decision 77.73562 ns
+     - comparator_errors 0; comparator_decision 173.6 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner slow_mos_fast_rc``, 2026-12-22 22:26 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
    * - fast_mos_slow_rc
-     - comparator_errors 0; comparator_decision 65.73368 ns
+     - comparator_errors 0; comparator_decision 146.3 ns
      - met (at most 0); met (at most 1000)
-     - ``signoff sim crossings/crossings.toml comparator --corner fast_mos_slow_rc``, 2026-12-22 22:26 UTC
+     - ``signoff sim crossings/crossings.toml clockgen comparator`` at the four corners, 2026-12-24 02:14 UTC, commit ddbbd8e
 
 First integrator
 ~~~~~~~~~~~~~~~~

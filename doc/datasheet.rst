@@ -96,7 +96,7 @@ case).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of 6e80233 (``bash .ci/run`` on a fresh clone of that
+Every figure below comes from the CI run of ddbbd8e (``bash .ci/run`` on a fresh clone of that
 commit), except the trim transfer, which ``make trim-transfer`` measured once on commit cb9e738. The
 minimum and maximum are over the three corners and the typical figure is at typical. The source
 says where each figure comes from: transistors with the first integrator extracted from its layout
@@ -115,51 +115,51 @@ schematic, or the behavioural model with its parameters from transistor runs at 
      - source
      - limit
    * - Differential gain over ideal, +/-0.25 V, 128 cycles
-     - 0.99925
-     - 0.99963
-     - 0.99963
+     - 0.99926
+     - 0.99960
+     - 0.99960
      -
      - transistors, first integrator extracted
      - 0.98 to 1.02
    * - Macro power, logic aside
-     - 2.057
-     - 3.523
-     - 6.463
+     - 2.076
+     - 3.546
+     - 6.564
      - uW
      - transistors, first integrator extracted
      - 5 at typical
    * - SNDR, -6 dBFS at 10.25 Hz, 1 Hz to 32 Hz
      - 81.48
-     - 83.02
-     - 84.06
+     - 82.84
+     - 84.95
      - dB
      - behavioural model
      - at least 78
    * - In-band input noise, estimate from .noise and kT/C
-     - 10.90
-     - 12.48
-     - 14.91
+     - 10.04
+     - 12.53
+     - 15.02
      - uV rms
      - noise bench, extracted
      -
    * - Model gain against the transistors' gain
-     - 0.042
-     - 0.042
-     - 0.094
+     - 0.049
+     - 0.049
+     - 0.081
      - %
      - model and transistors
      - at most 1
    * - Input offset before trim, 10 mismatch samples a corner
-     - 0.08
+     - 0.12
      - 0.15 to 0.33
-     - 0.38
+     - 0.33
      - mV
      - offset bench, extracted
      - reported
    * - Input offset after trim, 1.08 V to 1.32 V, -40 C to 105 C
-     - 0.17
-     - 0.19 to 0.38
-     - 0.43
+     - 0.14
+     - 0.17 to 0.33
+     - 0.45
      - mV
      - offset bench, extracted
      - at most 1.0
@@ -192,29 +192,29 @@ schematic, or the behavioural model with its parameters from transistor runs at 
      - start-up bench, schematic
      - 200 to 300
    * - Comparator decision time
-     - 69.3
-     - 70.9
-     - 82.7
+     - 151.0
+     - 157.9
+     - 187.8
      - ns
      - comparator bench, schematic
      - at most 1000
    * - Clock non-overlap
-     - 26
-     - 31
-     - 32
+     - 27
+     - 35
+     - 48
      - ns
      - clock bench, schematic
      - at least 20
    * - Chopper break before make
-     - 11
-     - 14
-     - 16
+     - 12.7
+     - 16.8
+     - 23.7
      - ns
      - clock bench, schematic
      - at least 5
    * - Trim step near code 0, and over the span
      -
-     - 0.734, 0.773
+     - 0.734, 0.772
      -
      - mV
      - trim bench, extracted, typical
@@ -229,16 +229,16 @@ schematic, or the behavioural model with its parameters from transistor runs at 
    * - OTA1 input common mode after reset
      -
      -
-     - 40.8
+     - 38.7
      - mV
      - reset bench, extracted, slow_cold
      - at most 10 (not met)
 
 The last row is open. After release from reset at slow_cold the first OTA's input common mode
-leaves V_CMI by 40.8 mV for the first 15 ns of every phase 2, where the two top-plate switches pass
+leaves V_CMI by 38.7 mV for the first 15 ns of every phase 2, where the two top-plate switches pass
 Cdac1's charge at different speeds. Power at fast_hot exceeds 5 uW, which the specification sets at
 typical only. The stretch SNDR of 84 dB is met at slow_cold only, and the stretch noise of 11 uV at
-typical is not met (12.48 uV).
+typical is not met (12.53 uV).
 
 Trim procedure
 --------------
@@ -264,7 +264,7 @@ whole search from the START edge     5380                       0.328 s
 ===================================  =========================  ==================
 
 The controller's bench runs this search around the behavioural model (noise off, each trim bit's
-weight as measured) for 20 injected offsets. In the CI run of 6e80233 each ended as expected:
+weight as measured) for 20 injected offsets. In the CI run of ddbbd8e each ended as expected:
 
 ==============================================  ==================  ======================
 Offset (mV)                                     code                outcome
@@ -286,7 +286,7 @@ counts rms at typical. A reset test in Icarus checked the outputs at every clock
 on, 12,843 checks with inputs unknown before and during reset, and found no unknown output.
 
 The kit's stock OpenROAD flow places and routes the controller on sg13g2_stdcell at its slow and
-fast corners with a 5 % derate, each timed alone afterwards (CI run of 6e80233):
+fast corners with a 5 % derate, each timed alone afterwards (CI run of ddbbd8e):
 
 ===================================  ================================
 Figure                               result

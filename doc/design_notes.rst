@@ -869,4 +869,6 @@ step (the benches' .tran had 2 us) saves 14 points a period where every node is 
 no gain by more than 3e-5. BS now changes up to 284 ns after the CLK rise at slow_cold, beyond the
 guard, where the comparator's own time constant keeps ngspice's steps short. The diagnostic build
 retries rejected steps from another starting point than the stock ngspice, so its runs only find
-the weak nodes, and only the stock runs of signoff count.
+the weak nodes, and only the stock runs of signoff count. In the CI run of ddbbd8e every long bench ran through
+on the stock ngspice at every corner and in all 30 offset samples, at 292 to 298 time points a
+sample period in the modulator and 268 to 283 in the offset bench.

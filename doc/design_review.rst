@@ -6,7 +6,9 @@ The table keeps each finding with its failing case, severity, the fix that the d
 the test or run that covers it now. A second review of the plan added R10 and R11, the review of
 the first cut added R12 to R16, and the extraction of the drawn first integrator added R17. The
 review of the chopped first integrator added R18 and R24 to R27, and the behavioural model brought
-R19 to R23 with it. R22 was closed with the trim controller, in the CI run of 6e80233.
+R19 to R23 with it. R22 was closed with the trim controller, in the CI run of 6e80233. The review
+of the model and the controller added R28 to R33; R32 belongs to the power-down mode and R33 to
+the first loop's noise, and both are open.
 Figures name the run that made them, and each says whether it comes from a schematic or from the
 extracted first integrator. 'The CI run of c48441a' (and of 44ac2a1 before it) is `bash .ci/run` on
 a fresh clone of that commit, in which every bench that holds the first integrator simulated its
@@ -40,7 +42,7 @@ planted chop fault.
      - high
      - Offset bench measures code 0, rounds the code, measures the one neighbour on the residual's other side, then sweeps supply and temperature, 4 periods to settle and 4 counted a point.
      - Each long bench prints cpu_s and time_points; README records the modulator's rate.
-     - Open: in the CI run of b5946d4 the modulator bench took 1674 s, 1663 s and 1697 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 399 s to 469 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.7 minutes on 8 cores, within the 45 minutes but close: the same benches took 46.9 minutes in the CI run of 5abc06f on the same machine (48.2 for c48441a before the offset bench stopped repeating its first point, 42.3 for 44ac2a1 before the chopper). See README.
+     - Closed by R28 in the CI run of ddbbd8e (131.7 CPU minutes, 18.9 minutes on 8 cores). Before it, in the CI run of b5946d4 the modulator bench took 1674 s, 1663 s and 1697 s of CPU (typical, slow_cold, fast_hot) against 6 minutes, and the offset bench 399 s to 469 s a sample against 2 minutes, most of it for the step guard of R12; the whole CI run took 42.7 minutes on 8 cores, within the 45 minutes but close: the same benches took 46.9 minutes in the CI run of 5abc06f on the same machine (48.2 for c48441a before the offset bench stopped repeating its first point, 42.3 for 44ac2a1 before the chopper). See README.
    * - R4
      - A sign-only binary search leaves a full step.
      - medium
@@ -50,9 +52,9 @@ planted chop fault.
    * - R5
      - The OTA noise gain was left out of the noise budget.
      - medium
-     - The noise bench reads the noise gain from the extracted block (2.39 to 2.46) and applies it to the summing nodes' sampled noise; the input pair is chopped, so its flicker no longer sets its area (10 um2 a device).
+     - The noise bench counts the charge that leaves with the top plates, so the noise gain is C_T / Cs1 from the extracted block (2.12 to 2.14, R29); the input pair is chopped, so its flicker no longer sets its area (10 um2 a device).
      - inband_noise_circuit at every corner; the model bench (not built).
-     - Held for the circuit's estimate: 12.5, 10.9 and 14.9 uV (typical, slow_cold, fast_hot), extracted, CI run of c48441a. The model's share is not built yet.
+     - Held: 12.53, 10.04 and 15.02 uV (typical, slow_cold, fast_hot), extracted, CI run of ddbbd8e; the model injects the same estimate.
    * - R6
      - The minimum MIM unit breaks MIM.f.
      - medium
@@ -158,9 +160,9 @@ planted chop fault.
    * - R23
      - The agreement bench's transistor run would push CI past 45 minutes.
      - medium
-     - The agreement record is 16 settling and 32 counted periods a polarity, 98.2 periods with its release against the modulator bench's 295.6. The offset, trim and chop benches count 4 periods from the fourth CLKS rise instead of 8 from the second, with 17 % fewer time points (design notes, "Offset reading after reset").
+     - The agreement record is 4 settling and 32 counted periods a polarity, 74.2 periods with its release against the modulator bench's 271.6 (16 settling periods until the CI run of ddbbd8e). The offset, trim and chop benches count 4 periods from the fourth CLKS rise instead of 8 from the second, with 17 % fewer time points (design notes, "Offset reading after reset").
      - CPU and time points of every long bench in the README, and the CI run's wall time.
-     - Held: the whole CI run of 0444682 took 38.0 minutes on 8 cores. The agreement's transistor runs took 1375 s of CPU (458, 452 and 465 s) and the offset bench 9331 s against 13,018 s in the CI run of b5946d4; every long bench ran all its periods at every corner and sample with the loop rows met.
+     - Held: the agreement's transistor runs took 711 s of CPU and 65,650 time points in the CI run of ddbbd8e. Before R28, the whole CI run of 0444682 took 38.0 minutes on 8 cores. The agreement's transistor runs took 1375 s of CPU (458, 452 and 465 s) and the offset bench 9331 s against 13,018 s in the CI run of b5946d4; every long bench ran all its periods at every corner and sample with the loop rows met.
    * - R24
      - The first OTA's flicker noise was far over the budget: 33 uV, 23 uV and 70 uV from 1 Hz to 32 Hz at its input (typical, slow_cold, fast_hot, extracted), 67.6 dB by the loop equations.
      - high
@@ -185,6 +187,43 @@ planted chop fault.
      - The toggle flip-flop is clocked by the divider with the other latches, slowed like them, and its CH, CHB edges follow the CLK edge within the guard.
      - clockgen at every corner (chop_delay, chop_nonoverlap, chop_period, chop_reset); the modulator bench at every corner and the reset bench at slow_cold run through.
      - Held: CH and CHB's last edge 46, 72 and 36 ns after CLK, break before make by 14, 16 and 11 ns (typical, slow_cold, fast_hot), period within 0.00001 %, reset state right, schematic, CI run of c48441a; the modulator and reset benches ran through.
+
+   * - R28
+     - CI failed on a host half as fast: the modulator bench ran past its 60 minutes at every corner. The whole run was about 2.4 million transient time points (offset 1.5 million, modulator 0.57 million, agreement 0.19 million), 613 a sample period, 500 of them in the 4 ns step guard's windows.
+     - high
+     - The nodes that ran away with longer steps were found with the diagnostic ngspice and slowed (comparator outputs, buffers, SR latch and StrongARM, clock generator inverters and CLKS, the next stages' outputs), and the guard then lightened to a vertex every 20 ns from 40 ns to 200 ns, with steps of at most 6 us where the circuit is settled (design notes, "Lighter step guard"). The offset bench runs three transients a sample with one-chop-period windows and both supplies in one run (design notes, "Offset windows of one chop period"), and the modulator and agreement benches settle 4 periods instead of 16.
+     - Time points and CPU of every long bench in the README, from the CI run; every long bench runs through at every corner and sample.
+     - Held: in the CI run of ddbbd8e the decks that print a count held 720,460 time points (and the model's block transients about 133,000 more), at most 298 a sample period (modulator at fast_hot) and 80,983 a run; 18.9 minutes on 8 cores and 131.7 CPU minutes, every row met before still met. On one run at typical on the circuits of 9eda647, 8 of the 10 samples' trimmed offsets agreed with the older bench within 0.05 mV and samples 1 and 2 read 0.059 mV and 0.057 mV less, because the reading still drifts after reset (design notes, "Offset windows of one chop period"); all codes agreed.
+   * - R29
+     - The noise count was right only by cancelling errors: summing-node density to ten times the unity-gain frequency, a noise gain of (C_T + C_pS) / Cdac1 = 2.41 to 2.46, and Cs1 for kT/C from the DAC pin's current.
+     - medium
+     - The noise bench counts the charge that leaves with each top-plate node, sum C (V_T - V) over every capacitor on it at the corner's MIM value, from 1 kHz to 1 GHz in both chop states, over Cs1 itself, with kT/C from Cs1 itself; NG = C_T / Cs1 serves the noise, the offset and the model (design notes, "Noise counted at the top plates").
+     - inband_noise_circuit and the model's noise at every corner; the chop bench's straight run; tests/test_noise.py on known densities and capacitor lists.
+     - Held: 12.53, 10.04 and 15.02 uV with NG 2.129, 2.120 and 2.139 (typical, slow_cold, fast_hot), extracted, CI run of ddbbd8e; with the chopper held straight 5 mV at one OTA gate moved the offset by 10.46, 10.64 and 10.45 mV, an NG of 2.09, 2.13 and 2.09.
+   * - R30
+     - One bench cannot carry both the gain and the agreement, since the locked rows name modulator.gain and agreement.gain_error_pct.
+     - high
+     - The agreement keeps its own bench and its short record (4 settling and 32 counted periods a polarity).
+     - signoff lock and the spec check.
+     - Held: lock passed and model_gain_agreement read 0.049, 0.066 and 0.081 %, CI run of ddbbd8e.
+   * - R31
+     - An offset bench that computes the code is not the controller: a sample at -0.36 mV rounds to code 0 where the controller keeps +1.
+     - medium
+     - The bench keeps the code-0 run and runs the neighbour on the residual's other side at 27 C and 1.2 V when the reading lies more than 0.34 mV from a code's centre, keeping the code that leaves less.
+     - offset_trimmed; the bench prints the code and the neighbour's reading.
+     - Held: in a hand run at fast_hot on the circuits of 9eda647 a sample read 0.357 mV at code 0, code -1 read -0.465 mV and code 0 was kept (design notes, "Offset windows of one chop period"). No sample of the CI run of ddbbd8e needed the neighbour.
+   * - R32
+     - Power-down as first planned cannot wake the bias, since the start-up node stays at VDD with the core off.
+     - high
+     - In power-down the start-up node is pulled to VSS and the kick device cut off by a series PMOS, both released with the core. Part of the power-down mode.
+     - A wake-up bench from the power-down operating point at every corner, and the power-down supply current.
+     - Open: the power-down mode is not built.
+   * - R33
+     - 84 dB at fast_hot lies beyond the OTA's levers within 4 uW.
+     - medium
+     - The loop's figure is to be split into the switches' part and the OTA's before sizing, with the first OTA's own reference and Cc raised together as a lever. Part of the first loop's noise work.
+     - model_sndr_stretch printed at every corner; the noise bench's split in the design notes.
+     - Open: model_sndr_stretch read 82.84, 84.95 and 81.48 dB (typical, slow_cold, fast_hot), CI run of ddbbd8e; the split is not done.
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead

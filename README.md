@@ -50,7 +50,7 @@ every figure at each corner with its source, the trim procedure with its timing,
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 6e80233, whose
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit ddbbd8e, whose
 `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN with reset_common_mode its one open
 row, and whose `signoff run signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the
 three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and
@@ -61,25 +61,25 @@ with their reasons.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99925 | fast_hot | transistors, first integrator extracted | met |
-| power | at most 5 uW at typical | 3.523 uW | typical | transistors, first integrator extracted | met |
+| gain_typical, gain | 0.98 to 1.02 | 0.99926 | fast_hot | transistors, first integrator extracted | met |
+| power | at most 5 uW at typical | 3.546 uW | typical | transistors, first integrator extracted | met |
 | phase_margin_int1, worse chop state | at least 55 deg | 79.5 deg | slow_cold | loop bench, extracted | met |
 | phase_margin_int2 | at least 55 deg | 87.9 deg | slow_cold | loop bench, schematic | met |
 | bias_startup | at most 200 us | 7.39 us | slow_cold | start-up bench, schematic | met |
-| offset_trimmed, 10 samples a corner | at most 1.0 mV | 0.43 mV | fast_hot | offset bench, extracted | met |
+| offset_trimmed, 10 samples a corner | at most 1.0 mV | 0.45 mV | fast_hot | offset bench, extracted | met |
 | model_sndr, -6 dBFS at 10.25 Hz | at least 78 dB | 81.48 dB | fast_hot | behavioural model | met |
-| model_gain_agreement | at most 1 % | 0.094 % | fast_hot | model against transistors | met |
+| model_gain_agreement | at most 1 % | 0.081 % | fast_hot | model against transistors | met |
 | trim_bench, trim_reset | 0 failures, 0 unknown outputs | 0 of 20 cases, 0 of 12,843 checks | typical | controller around the model, Icarus | met |
 | trim_route, trim_setup_slack, trim_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 24,410 ns, 0.133 ns | slow and fast | stock OpenROAD flow | met |
-| reset_common_mode | at most 10 mV | 40.8 mV | slow_cold | reset bench, extracted | open |
-| model_sndr_stretch, inband_noise_stretch | at least 84 dB, at most 11 uV | 81.48 dB, 12.48 uV | fast_hot, typical | model, and .noise with kT/C | stretch, not met |
+| reset_common_mode | at most 10 mV | 38.7 mV | slow_cold | reset bench, extracted | open |
+| model_sndr_stretch, inband_noise_stretch | at least 84 dB, at most 11 uV | 81.48 dB, 12.53 uV | fast_hot, typical | model, and .noise with kT/C | stretch, not met (84.95 dB at slow_cold) |
 
 The project's own rows in the same run (the loop check, hold-phase and common-mode margins, the
 first loop's noise estimate, settling, the chopper, the clocks, the comparator and the trim step)
 are all met, and the run's spec/table.md lists each at every corner. The planted bias start-up
 fault (the start-up capacitor taken to VDD) was caught by bias_startup in the same run, the
 planted layout fault by LVS, the planted chop fault (the chop flip-flop fed from its own Q, so that
-CH never toggles) by model_sndr, which fell to 71.16, 72.17 and 70.03 dB (typical, slow_cold,
+CH never toggles) by model_sndr, which fell to 72.04, 73.18 and 70.63 dB (typical, slow_cold,
 fast_hot), and the planted logic fault (the comparison of c and c + 1 reversed) by trim_bench, with
 14 of its 20 cases missed.
 
@@ -89,20 +89,25 @@ each phase 2 (the ideal loop reaches 0.18 V at +/-0.25 V), the second integrator
 against both rails at every point, the bit density of each counted window, the DAC level that
 each step of the first integrator shows against the bit on BS, and every CLKS period. The power
 figure adds the magnitude of each reference pin's current times its voltage to the supply's
-power. At typical VDD carries 2.926 uA, REFP 10.17 nA, REFN -10.45 nA and VCM 0.60 nA.
+power. At typical VDD carries 2.945 uA, REFP 10.18 nA, REFN -10.42 nA and VCM 0.58 nA.
 
-After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 40.8 mV, so the
+After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 38.7 mV, so the
 row stays open. It is a dip in the first 15 ns of every phase 2, where the two top-plate switches
 pass Cdac1's charge at different speeds; a 2 pF capacitor across each floating class-AB pair has
 already brought the hump that followed it, from the weak output pull-down, from +77.4 mV to
 +16.8 mV (schematic; design notes, "Output pull-down").
 
-The noise row is the circuit's share of the noise budget: the summing nodes' .noise density in the
-first integrator's phase-2 network, integrated from 1 kHz to ten times the loop's unity-gain
-frequency (sampled noise a period), times the noise gain over the root of the OSR, with 4 kT / (Cs1
-OSR) for phase 1. The noise gain (2.41, 2.39 and 2.46) and Cs1 are read from the extracted block
-itself. It is an estimate from .noise and kT/C, not a spectrum; the behavioural model turns it into SNDR
-(below; design notes, "First loop noise" and "First loop noise on the extraction").
+The noise row is the circuit's share of the noise budget, counted by the charge that each side's
+top-plate node carries away when its phase-2 switch opens: the sum of C (V_T - V) over every
+capacitor on that node (Cs1, Cdac1, the trim units and the extracted wiring, at the corner's MIM
+value), formed by noiseless sources in the first integrator's phase-2 network. Its .noise density
+from 1 kHz to 1 GHz, over Cs1 and the root of the OSR, in the worse chop state, is added to
+4 kT / (Cs1 OSR) for phase 1. It read 12.53, 10.04 and 15.02 uV (typical, slow_cold, fast_hot), of
+which kT/C is 5.83, 4.90 and 6.89 uV. The noise gain NG = C_T / Cs1 is 2.129, 2.120 and 2.139 on
+the extracted block, and the chop bench confirms it on the offset: with the chopper held straight,
+5 mV in series with one OTA gate moves the offset by 10.46, 10.64 and 10.45 mV (NG 2.09, 2.13 and
+2.09). It is an estimate from .noise and kT/C, not a spectrum; the behavioural model turns it into
+SNDR (below; design notes, "Noise counted at the top plates").
 
 The loop benches hold each integrator in one phase with bench sources and break its loop at the
 pins that the level above joins: the OTA's gates for the differential loops, and the CMFB pair's
@@ -119,31 +124,31 @@ sample period a step. Each integrator is the delaying difference equation with t
 gain, exponential settling over half a period with a slew limit, and clipping at its swing. The
 first one multiplies its OTA's offset and noise by the chop state, the second is scaled by k = 1/3
 as drawn, and the comparator has an offset and a hysteresis. kT/C and the first OTA's noise come
-from seeded sources: a white sequence a period with the sampled variance of the summing nodes, and
-a bank of first-order sections for the 1/f part below fs/2.
+from seeded sources: a white sequence a period with the sampled variance of the top-plate charge,
+and a bank of first-order sections for the 1/f part below fs/2.
 
 The model bench (bench/model.py) takes every parameter from transistor runs at its own corner,
 through the same header and netlist that signoff gives every bench. The noise bench's deck gives
 the first OTA's DC gain, the first loop's unity-gain frequency, the noise gain, the sampled noise a
-period and, from the summing nodes' density below fs/2, the 1/f coefficient, all on the extracted
-block. Transients of each integrator give its slew rate and swing, the second integrator's loop
+period and, from the top-plate charge's density below fs/2, the 1/f coefficient, all on the
+extracted block. Transients of each integrator give its slew rate and swing, the second integrator's loop
 bench its gain and bandwidth, and a short run of the clock generator after reset the chop
 sequence, so a chopper that stops toggling shows in the model. Cs, Cdac, Ci and the trim units are
 read from the netlist (the extraction for the first integrator). The spectrum takes 65,536 periods
 of a -6 dBFS tone at 10.25 Hz, removes the mean, applies a Blackman-Harris window and counts noise
 and distortion from 1 Hz to 32 Hz. The printed noise_uv is the estimate from .noise and kT/C that
-the model injects, and the spectrum's own in-band noise reads within 0.2 uV of it at each corner.
+the model injects, and the spectrum's own in-band noise read 12.74, 10.00 and 14.91 uV against it.
 
-The parameters of the CI run of 6e80233:
+The parameters of the CI run of ddbbd8e:
 
 | Parameter | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
 | OTA1 DC gain, gates to outputs | 5136 | 7129 | 3311 | noise deck, extracted |
 | first loop's unity-gain frequency | 80.9 kHz | 66.3 kHz | 101.3 kHz | noise deck, extracted |
-| noise gain ng1 | 2.414 | 2.391 | 2.458 | noise deck, extracted |
-| sampled OTA noise a period at the summing nodes | 75.0 uV | 66.6 uV | 88.9 uV | noise deck, extracted |
-| 1/f coefficient K at the summing nodes | 1.11e-10 V2 | 0.88e-10 V2 | 1.37e-10 V2 | noise deck, extracted |
-| kT/C a period, input-referred | 83.9 uV | 71.2 uV | 95.3 uV | 4 kT / Cs1, Cs1 from the noise deck |
+| noise gain ng1 = C_T / Cs1 | 2.129 | 2.120 | 2.139 | noise deck, extracted netlist |
+| sampled OTA noise a period, from the top-plate charge | 83.4 uV | 66.2 uV | 99.8 uV | noise deck, extracted |
+| 1/f coefficient K | 1.14e-10 V2 | 0.89e-10 V2 | 1.56e-10 V2 | noise deck, extracted |
+| kT/C a period, input-referred | 93.2 uV | 78.4 uV | 110.3 uV | 4 kT / Cs1, Cs1 the MIM at the corner |
 | first integrator's slew rate and swing, differential | 1.97 V/us, 1.198 V | 1.18 V/us, 1.080 V | 1.79 V/us, 1.313 V | bench/model_int1.sp, extracted |
 | second loop's DC gain and unity-gain frequency | 625, 25.0 kHz | 513, 20.8 kHz | 755, 31.4 kHz | loop_int2 deck, schematic |
 | second integrator's slew rate and swing, differential | 1.17 V/us, 1.125 V | 1.05 V/us, 1.014 V | 1.27 V/us, 1.294 V | bench/model_int2.sp, schematic |
@@ -152,7 +157,7 @@ The parameters of the CI run of 6e80233:
 | chop sequence after reset | -1, +1, -1, +1, ... | same | same | bench/model_chop.sp, schematic |
 | comparator offset and hysteresis | 0.5 mV, 1 mV | same | same | bound from the comparator bench |
 
-The agreement bench runs the whole modulator on transistors for 16 settling and 32 counted periods
+The agreement bench runs the whole modulator on transistors for 4 settling and 32 counted periods
 at each of +0.25 V and -0.25 V, and the model, with its noise off as the transistors' is in a
 transient, over the same windows. bench/gain.py takes both gains, from the transient record and
 from the model's record of one entry a period.
@@ -173,7 +178,7 @@ by device name and the layout's own choices. The input chopper ends the NMOS swi
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
 stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
-signoff/integrator1.toml judges the block alone. In the CI run of 6e80233:
+signoff/integrator1.toml judges the block alone. In the CI run of ddbbd8e:
 
 | Check | Result |
 |---|---|
@@ -186,35 +191,38 @@ signoff/integrator1.toml judges the block alone. In the CI run of 6e80233:
 
 ### Run time
 
-The long benches print their CPU time and time points (cpu_s, time_points). In the CI run of
-6e80233:
+CI counts its cost in transient time points, which no host changes: at most 1.0 million in the
+whole run, at most 300 a sample period in every long bench, and no run above 100,000. In the CI
+run of ddbbd8e:
 
-| Bench | CPU a run | Time points a run | Runs |
-|---|---|---|---|
-| modulator | 1754 s, 1692 s, 1763 s (typical, slow_cold, fast_hot) | 190,340, 183,580, 194,420 | 3 |
-| agreement, transistor run | 542 s, 533 s, 548 s | 63,321, 60,938, 64,534 | 3 |
-| offset | 338 s to 445 s a sample, 11,349 s in all | 48,386 to 54,956 | 30 |
-| trim | 221 s | 29,422 | 1 |
-| reset | 256 s | 32,891 | 1 |
-| chop | 85 s to 95 s | 11,626 to 11,894 | 3 |
+| Bench | Time points a run | A sample period | CPU a run | Runs | Time points in all |
+|---|---|---|---|---|---|
+| modulator | 80,500, 79,413, 80,983 (typical, slow_cold, fast_hot) | 296, 292, 298 | 846 s, 864 s, 904 s | 3 | 240,896 |
+| agreement, transistor run | 21,907, 21,627, 22,116 | 295, 291, 298 | 231 s, 233 s, 247 s | 3 | 65,650 |
+| offset | 9,825 to 10,361 a sample (three runs) | 268 to 283 | 96 s a sample | 30 | 303,559 |
+| trim | 10,967 (five runs) | 267 | 102 s | 1 | 10,967 |
+| reset | 13,126 | 231 | 109 s | 1 | 13,126 |
+| chop | 6,598 to 6,653 (three runs) | 270 | 57 s to 59 s | 3 | 19,879 |
+| clockgen, comparator, startup | 2,016 to 11,718 | | 1 s to 30 s | 9 | 66,383 |
 
-The whole `bash .ci/run` took 46.3 minutes of wall time on 8 cores (336 CPU minutes), over the 45
-minutes that CI may take, and the sign-off's spec check of rufsigmadelta took 2606 s. The CI run of
-187de7c, whose only change to code is a tidy of bench/trim_ctrl.py, gave the same value in every
-row in 54.2 minutes (393 CPU minutes), with the modulator at 1982 s of CPU at typical for the same
-190,340 time points. Every bench above ran the same time points as
-in the CI run of 0444682, which took 38.0 minutes, and the modulator's CPU time rose from 1411 s to
-1754 s at typical, so most of the difference is this machine's speed, which has varied by 15 % to
-40 % between runs. CI now needs CPU back from the long benches to stay within 45 minutes on a
-machine this slow, and this change gives none back. The trim controller adds little: its bench took about 64 s of CPU in hand runs,
-most of it in the model's transistor runs at typical, and the stock flow 276 s of CPU and 2 min
-52 s of wall time on two threads in a hand run, both beside the long transistor benches. Its planted
-fault adds one more run of the controller's bench (the fault check took 113 s for three faults).
-The modulator bench still costs about four times the 6 CPU minutes a corner that were planned,
-and the step guard in bench/sources.spi is most of it. It keeps every step under 2 ns for 200 ns
-after each CLK edge and triples the time points, but without it the kit's PSP models let Newton's
-iterate run away there and the transient stops (design notes, "Modulator transient stops"). Two
-lighter guards each stopped a run that this one runs through (design notes, "Step guard cost").
+The decks that print a count hold 720,460 time points, against about 2.4 million before. The
+model's block transients (bench/model_int1.sp, model_int2.sp and model_chop.sp, run by the model,
+agreement and controller benches and by the planted chop fault, 11 runs of each) print none; their
+records hold 132,697 accepted time points, so the whole run stays near 0.86 million with their
+rejected steps. The whole `bash .ci/run` took 18.9 minutes of wall time on 8 cores and 131.7 CPU
+minutes, against 46.3 minutes and 336 CPU minutes for the CI run of 6e80233 on this machine. On
+2 cores the same CPU would take about 66 minutes, within the 90 that CI allows there, and the
+30 minutes asked for on 8 cores are met.
+
+Three changes gave the time back. The step guard in bench/sources.spi has a vertex every 20 ns from
+40 ns to 200 ns after each CLK rise, where it had one every 4 ns from 4 ns, and the long benches
+take steps of at most 6 us where every node is settled. That was safe only once the nodes that
+ran away with longer steps were slowed in the comparator and the clock generator (design notes,
+"Lighter step guard"). The offset bench reads one chop period a window and runs three transients
+a sample where it ran eight or nine: code 0 at 27 C, then 1.32 V and 1.08 V in one run at -40 C
+and one at 105 C, with the rounded code and its neighbour at 27 C only where they are needed (no
+sample of this run needed either; design notes, "Offset windows of one chop period"). The modulator and agreement benches settle 4
+periods after each input step instead of 16, which moved no gain by more than 5e-5.
 
 ## Running it
 
