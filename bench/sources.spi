@@ -29,8 +29,9 @@ Rrst rst_source rst_n 1k
 * ngspice has no maximum step for a time window, but it never steps across a source breakpoint,
 * and it restarts at a tenth of the spacing after each one. This source, on a node of its own, has
 * a vertex every 20 ns from 40 ns to 200 ns after each CLK rising edge, so no step there is longer
-* than about 8 ns where the phases, the comparator and BS switch (BS up to 190 ns after the edge
-* at slow_cold). The first 40 ns are kept short by the CLK edge's own breakpoints.
+* than about 8 ns where the phases and the chopper switch and the comparator is strobed. The
+* first 40 ns are kept short by the CLK edge's own breakpoints. BS settles up to 284 ns after the
+* edge at slow_cold, where the slowed comparator keeps ngspice's own steps short.
 .param edge={period / 8}
 Vguard guard 0 pwl(0 0 {edge + 40n} 0 {edge + 60n} 0 {edge + 80n} 0 {edge + 100n} 0 {edge + 120n} 0
 + {edge + 140n} 0 {edge + 160n} 0 {edge + 180n} 0 {edge + 200n} 0 {period / 2} 0) r=0
