@@ -21,22 +21,15 @@ Rinp vcm inp 2.5k
 Rinn vcm inn 2.5k
 
 * trim pins, each tied to the supply or to ground through 1 kohm
-* Each bit's level (0 or 1) sits on a source of its own, so a bench can step the code within a run
-* with a PWL, and the pin follows a supply step.
-Vcode0 code0 0 {bit0}
-Btrim0 trim0_source 0 v = v(vdd) * v(code0)
+Etrim0 trim0_source 0 vdd 0 {bit0}
 Rtrim0 trim0_source trim0 1k
-Vcode1 code1 0 {bit1}
-Btrim1 trim1_source 0 v = v(vdd) * v(code1)
+Etrim1 trim1_source 0 vdd 0 {bit1}
 Rtrim1 trim1_source trim1 1k
-Vcode2 code2 0 {bit2}
-Btrim2 trim2_source 0 v = v(vdd) * v(code2)
+Etrim2 trim2_source 0 vdd 0 {bit2}
 Rtrim2 trim2_source trim2 1k
-Vcode3 code3 0 {bit3}
-Btrim3 trim3_source 0 v = v(vdd) * v(code3)
+Etrim3 trim3_source 0 vdd 0 {bit3}
 Rtrim3 trim3_source trim3 1k
-Vcode4 code4 0 {bit4}
-Btrim4 trim4_source 0 v = v(vdd) * v(code4)
+Etrim4 trim4_source 0 vdd 0 {bit4}
 Rtrim4 trim4_source trim4 1k
 
 * first integrator with its bias, clocks and next stage

@@ -77,6 +77,7 @@ let t0 = 0
 let k = 0
 let j = 0
 let rise = 0
+let copied = 0
 
 while point <= last
 
@@ -155,31 +156,37 @@ while point <= last
   let unsigned = codes[point] + 32 * (codes[point] lt 0)
   foreach bit 0 1 2 3 4
     let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
-    alter Vcode$bit dc = $&level
+    alter Etrim$bit gain = $&level
   end
   let level = temps[point]
   option temp = $&level
 
-  let level = stops[windows - 1]
-  tran 2u $&level 0 6u
-  rusage tranpoints
-  let v1 = v(v1p) - v(v1n)
-  let window = 0
-  while window < windows
-    let rise = firsts[window]
-    meas tran edge_a when v(clks)=0.5 rise=$&rise
-    let rise = rise + 2
-    meas tran edge_b when v(clks)=0.5 rise=$&rise
-    let read_a = edge_a - period / 16
-    let read_b = edge_b - period / 16
-    meas tran v1_a find v1 at=$&read_a
-    meas tran v1_b find v1 at=$&read_b
-    if window = 0
-      let offsets[point] = 7 * (v1_b - v1_a) / 2
-    else
-      let seconds[point] = 7 * (v1_b - v1_a) / 2
+  * A neighbour at code 0 repeats the first run exactly, so its reading is copied, not run again.
+  let copied = (kinds[point] eq 2) * (codes[point] eq 0)
+  if copied = 1
+    let offsets[point] = offsets[0]
+  else
+    let level = stops[windows - 1]
+    tran 2u $&level 0 6u
+    rusage tranpoints
+    let v1 = v(v1p) - v(v1n)
+    let window = 0
+    while window < windows
+      let rise = firsts[window]
+      meas tran edge_a when v(clks)=0.5 rise=$&rise
+      let rise = rise + 2
+      meas tran edge_b when v(clks)=0.5 rise=$&rise
+      let read_a = edge_a - period / 16
+      let read_b = edge_b - period / 16
+      meas tran v1_a find v1 at=$&read_a
+      meas tran v1_b find v1 at=$&read_b
+      if window = 0
+        let offsets[point] = 7 * (v1_b - v1_a) / 2
+      else
+        let seconds[point] = 7 * (v1_b - v1_a) / 2
+      end
+      let window = window + 1
     end
-    let window = window + 1
   end
 
   * rounded code, its own reading unless it is 0

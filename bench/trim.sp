@@ -36,7 +36,7 @@ while point < 5
   let unsigned = codes[point] + 32 * (codes[point] lt 0)
   foreach bit 0 1 2 3 4
     let level = floor(unsigned / 2^$bit) - 2 * floor(unsigned / 2^($bit + 1))
-    alter Vcode$bit dc = $&level
+    alter Etrim$bit gain = $&level
   end
   run
   rusage tranpoints

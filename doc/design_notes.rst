@@ -753,7 +753,8 @@ Run        Content                                       Length after t = 0
 
 The 27 C points at 1.08 V and 1.32 V lie inside the four extremes and are no longer run. Where
 the rounded code is not 0, it gets a 27 C run of its own, and a neighbour run follows only where
-the reading lies more than 0.34 mV (half the smallest step) from zero. In the two-supply runs the
+the reading lies more than 0.34 mV (half the smallest step) from zero. A neighbour at code 0 takes
+the first run's reading, which it would repeat exactly. In the two-supply runs the
 supply, the clock, DAC and reset levels (PWL sources built by the deck) and the trim pins step
 together in the phase 1 after the first window, 0.225 periods before the eighth CLKS rise, with a
 1 us ramp, and the second window reads from the eleventh to the thirteenth CLKS rise.
@@ -804,9 +805,10 @@ only in an unused .tran line and branch) every code stayed 0 as well, and a samp
 the half step, so the bench ran code -1 at 27 C, which read -0.465 mV, and kept code 0. That
 sample took 28,833 time points, and its trimmed offset is 0.391 mV, at -40 C and 1.32 V.
 
-In the first stepped trim run the code did not step at all. ngspice reads ``$bit[pwl]`` in
-``alter @Vcode$bit[pwl]`` as an index into the variable bit, so the alter silently reached
-nothing; ``@Vcode{$bit}[pwl]`` works.
+In the first stepped trim run, a copy of the trim deck with each bit on a PWL source Vcode0 to
+Vcode4, the code did not step at all. ngspice reads ``$bit[pwl]`` in ``alter @Vcode$bit[pwl]`` as
+an index into the variable bit, so the alter silently reached nothing; ``@Vcode{$bit}[pwl]``
+works. No bench steps the code now, so the fixture keeps its trim pins on VCVS from the supply.
 
 Lighter step guard
 ------------------
