@@ -212,7 +212,9 @@ records hold 132,697 accepted time points, so the whole run stays near 0.86 mill
 rejected steps. The whole `bash .ci/run` took 18.9 minutes of wall time on 8 cores and 131.7 CPU
 minutes, against 46.3 minutes and 336 CPU minutes for the CI run of 6e80233 on this machine. On
 2 cores the same CPU would take about 66 minutes, within the 90 that CI allows there, and the
-30 minutes asked for on 8 cores are met.
+30 minutes asked for on 8 cores are met. The CI run of 6d3b141, whose benches copy a repeated offset reading and
+drive the trim pins from VCVS again, took 20.3 minutes and 140.4 CPU minutes for 720,387 counted
+time points, and moved no row by more than 0.015 mV (offset) or 0.14 uV (chop_rejection).
 
 Three changes gave the time back. The step guard in bench/sources.spi has a vertex every 20 ns from
 40 ns to 200 ns after each CLK rise, where it had one every 4 ns from 4 ns, and the long benches
