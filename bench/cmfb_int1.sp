@@ -4,6 +4,7 @@
 .lib cornerCAP.lib cap_typ
 .include ../cells/bias.spice
 .include ../cells/ota.spice
+.include ../cells/ota1.spice
 .include ../cells/integrator1.spice
 .param phase=0
 .include loop_fixture.spi

@@ -5,6 +5,7 @@
 .include sg13g2_stdcell.spice
 .include ../cells/bias.spice
 .include ../cells/ota.spice
+.include ../cells/ota1.spice
 .include ../cells/integrator1.spice
 .include ../cells/integrator2.spice
 .include ../cells/comparator.spice

@@ -6,7 +6,7 @@
 * The input chopper's outputs CP and CN are pins apart from the OTA's gates GP and GN, and so are the
 * CMFB's sensed node CMS and the gate CMG of its pair. The level above joins each pair with one
 * short strap, and the loop benches break the loops there.
-Xota VDD VSS GN GP oap oan IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota
+Xota VDD VSS GN GP oap oan IREF VCMI VCM P1 P1B P2 P2B RST CMS CMG ota1
 
 * input chopper, NMOS at V_CMI
 * Straight while CH is high, crossed while CHB is high. Either way Ci1 runs from SP to OUTP, so the
@@ -25,6 +25,12 @@ XMco_pnn oap CHB OUTN VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
 XMco_pnp oap CHBN OUTN VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
 XMco_npn oan CHB OUTP VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
 XMco_npp oan CHBN OUTP VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
+
+* output load, across the outputs, one MIM each way
+* The outputs' noise above the loop's unity-gain frequency is the class-AB stage's and Rz's, and
+* the capacitance on the outputs sets how much of it the top plates take away.
+XClp OUTP OUTN cap_cmim w=36.5u l=36.5u $ 2 pF
+XCln OUTN OUTP cap_cmim w=36.5u l=36.5u $ 2 pF
 
 * sampling capacitors, one unit each
 XCsp tpp bsp cap_cmim w=35.6u l=35.6u $ 1.91 pF, one drawn trim unit a 0.75 mV step

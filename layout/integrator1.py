@@ -11,7 +11,7 @@ import klayout.db as db
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
-CELLS = ["cells/integrator1.spice", "cells/ota.spice"]
+CELLS = ["cells/integrator1.spice", "cells/ota1.spice"]
 
 
 # Every device's type, terminals and size come from the schematic. This script keeps only the
@@ -96,9 +96,9 @@ for device in DEVICES:
 SECTIONS = [
     ("p", "integrator1", ["*"]),
     ("n", "integrator1", ["*", "XMci_pp", "XMci_np", "XMci_pn<", "XMci_nn<"]),
-    ("p", "ota", ["dummy", "XM1a", "XM2a", "XM2b", "XM1b", "dummy", "*", "XMpo1", "XMpo2",
+    ("p", "ota1", ["dummy", "XM1a", "XM2a", "XM2b", "XM1b", "dummy", "*", "XMpo1", "XMpo2",
                   "XMco_ppp", "XMco_pnp", "XMco_npp<", "XMco_nnp<"]),
-    ("n", "ota", ["XMco_ppn", "XMco_pnn", "XMco_npn<", "XMco_nnn<", "XMno1", "XMno2", "*"]),
+    ("n", "ota1", ["XMco_ppn", "XMco_pnn", "XMco_npn<", "XMco_nnn<", "XMno1", "XMno2", "*"]),
 ]
 PAIR = "XM1a"
 # partner nets: their tracks span the same length, and the choppers' Metal2 stubs on them reach the
@@ -160,7 +160,7 @@ for name in [name for name in OTA_CAPS if name not in BY_NAME]:
     OTA_CAPS.remove(name)
 OTA_CAPS += [d["name"] for d in CAPS if d["name"] not in claimed and d["name"] not in OTA_CAPS]
 for name in OTA_CAPS:
-    assert BY_NAME[name]["pool"] == "ota", f"{name}: no place for this capacitor"
+    assert BY_NAME[name]["pool"] in ("ota1", "integrator1"), f"{name}: no place for this capacitor"
 
 # port order along the left edge; each pair that the level above joins sits side by side, and the
 # chopper's nets sit mirrored about the middle of GP CP SP SN CN GN
