@@ -53,8 +53,8 @@ XCin7 SN OUTN cap_cmim w=35.6u l=35.6u $ unit of Ci1 = 7 Cs1
 * top-plate switches, NMOS at V_CMI
 XMtpk_p tpp P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
 XMtpk_n tpn P1A VCMI VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, parks at V_CMI
-XMtsum_p tpp P2A SP VSS sg13_lv_nmos w=3u l=0.13u $ passes Cdac1 as fast on both sides
-XMtsum_n tpn P2A SN VSS sg13_lv_nmos w=3u l=0.13u $ passes Cdac1 as fast on both sides
+XMtsum_p tpp P2A SP VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
+XMtsum_n tpn P2A SN VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, no Vds when off
 
 * input sampling, bottom plates
 XMinp_n bsp P1 INP VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
