@@ -73,11 +73,11 @@ XMdcm_nn bdn P1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMdcm_np bdn P1B VCM VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 XMdrp_pn bdp DP REFP VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMdrp_pp bdp DPB REFP VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
-XMdrn_pn bdp DN REFN VSS sg13_lv_nmos w=1u l=0.13u $ REFN edge as fast as the REFP PMOS
+XMdrn_pn bdp DN REFN VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMdrn_pp bdp DNB REFN VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 XMdrp_nn bdn DN REFP VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMdrp_np bdn DNB REFP VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
-XMdrn_nn bdn DP REFN VSS sg13_lv_nmos w=1u l=0.13u $ REFN edge as fast as the REFP PMOS
+XMdrn_nn bdn DP REFN VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMdrn_np bdn DPB REFN VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 
 * clear: summing nodes to V_CMI, outputs to VCM
@@ -91,7 +91,7 @@ XMclr_onp OUTN RSTB VCM VDD sg13_lv_pmos w=2u l=0.13u $ holds output against nA
 * trim bottom-plate drivers, shared by every set unit
 * Node trefn takes REFN in phase 2 and trefp REFP, both VCM in phase 1. The code only steers
 * each unit to its driver or to VCM, so the bit switches never toggle with the phases.
-XMtn_rn trefn P2 REFN VSS sg13_lv_nmos w=1u l=0.13u $ REFN edge as fast as the REFP PMOS
+XMtn_rn trefn P2 REFN VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMtn_rp trefn P2B REFN VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
 XMtn_cn trefn P1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u $ settles in ns at slow_cold
 XMtn_cp trefn P1B VCM VDD sg13_lv_pmos w=1u l=0.13u $ twice n, mid-rail at slow_cold
