@@ -874,3 +874,92 @@ retries rejected steps from another starting point than the stock ngspice, so it
 the weak nodes, and only the stock runs of signoff count. In the CI run of ddbbd8e every long bench ran through
 on the stock ngspice at every corner and in all 30 offset samples, at 292 to 298 time points a
 sample period in the modulator and 268 to 283 in the offset bench.
+
+Reset common mode on the drawn block
+------------------------------------
+The row reset_common_mode reads the first OTA's gate common mode (g1p and g1n) against V_CMI over
+24 periods after a 2 ms reset, at slow_cold with the first integrator extracted. We had taken its
+deepest dip to come from the first 15 ns of phase 2, where the REFP plate of Cdac1 moves through
+its PMOS and the REFN plate through its 0.5 um NMOS, and the two 0.3 um top-plate switches pass
+the charge to SP and SN at different speeds. Three sets of switch sizes were tried on that reading.
+Every figure in the table is a hand run of signoff sim on the extracted first integrator at the
+commit named: the reset bench, loop_int1 and settle_int1 at slow_cold, and the noise bench at
+typical and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches
+     - Commit
+     - reset_common_mode (high, low)
+     - Phase margin
+     - Settling error
+     - Noise, typical
+     - Noise, fast_hot
+   * - As drawn (XMtsum 0.3 um, REFN-path NMOS 0.5 um)
+     - 0312098
+     - 38.657 mV (+16.2, -38.7)
+     - 79.53 deg
+     - 0.00088 %
+     - 12.528 uV
+     - 15.021 uV
+   * - XMtsum_p and XMtsum_n 3 um
+     - 3f3048c
+     - 39.876 mV (+20.7, -39.9)
+     - 79.26 deg
+     - 0.00115 %
+     - 12.563 uV
+     - 15.049 uV
+   * - XMtsum 3 um, XMdrn_pn, XMdrn_nn and XMtn_rn 1 um
+     - 06b26e8
+     - 39.894 mV (+17.0, -39.9)
+     - 79.24 deg
+     - 0.00198 %
+     - 12.567 uV
+     - 15.052 uV
+   * - XMtsum 0.3 um, XMdrn_pn, XMdrn_nn and XMtn_rn 1 um
+     - 1d3d59f
+     - 38.677 mV (+16.4, -38.7)
+     - 79.52 deg
+     - 0.00049 %
+     - 12.530 uV
+     - 15.023 uV
+
+The fast_hot noise of the first row was run at 12d171d, which has the same switches. DRC and LVS
+of the drawn block passed for every attempt, and the layout script drew each of them without a
+warning and at the same size.
+
+None of them lowered the row, and the record of the bench shows why. We ran the decks that signoff
+wrote for the runs at 0312098, 3f3048c and 1d3d59f again with the gates, summing nodes, plates and
+clocks saved (hand runs, extracted first integrator), and they gave the same figures. Times are
+from the CLK rise that starts each phase.
+
+* The deepest dip comes as phase 1 starts, not phase 2. P2A falls 22 ns after the CLK rise, and
+  the chopper then changes over with both of its clocks low for about 26 ns (the falling clock
+  crosses mid-supply at 43 ns or 53 ns, the rising one at 69 ns or 80 ns). As the falling clock
+  turns its switches off, the gate nets drop by about 22 mV within 5 ns while SP and SN move by
+  at most 5 mV, and they come back only when the rising clock closes the other switches. The gate
+  common mode is lowest 55 ns to 78 ns after the CLK rise, -38.66 mV in the fourth period after
+  release and -26.4 mV in the 23rd.
+* The extraction couples CH and CHB to CP and to CN by 4.3 fF and 4.4 fF, where each gate net
+  (CP with GP) has about 130 fF of wiring to ground. The 0.75 V that the falling clock still swings
+  after its switch has opened couples about 3.3 fC onto each gate net, enough for the 22 mV.
+* Phase 2 starts about 107 ns after its CLK rise. As drawn, the REFN plate reaches half its step
+  about 6 ns after the REFP plate, and the gate common mode rises by 9 mV to 15 mV in the first
+  15 ns and then falls below its level before the edge by up to 10 mV. Its lowest point in any
+  phase 2 is -15.9 mV, against -26.4 mV to -38.7 mV at each start of phase 1.
+* Away from the edges the gate common mode sits up to 15 mV below V_CMI in the first periods
+  after release and about 2 mV below it at the end of the record. From about 0.4 us into each
+  phase 2 the outputs' hump (section "Output pull-down") lifts it, to +16.2 mV by the end.
+
+The attempts act on phase 2 alone. With 3 um top-plate switches the rise in the first 20 ns of
+phase 2 reaches +20.7 mV, which is the high figure of the second row. The 1 um REFN-path drivers
+bring the plates' half-way times within 1 ns of each other, but the REFN plate then settles first
+(90 % of its step 17 ns to 25 ns after P2A, against 29 ns to 37 ns for the REFP plate), and with
+0.3 um top-plate switches the gate common mode falls to -30.9 mV about 21 ns into phase 2. Neither
+reaches the dip at the start of phase 1.
+
+The switch sizes are back to those of 0312098 (commit 12d171d, reset bench 38.657 mV in a hand
+run, extracted). The row stays open. Its dip is set by the chopper's wiring and its break before
+make, which belong to the layout and the clock generator, and even without the dip it would read
+at least the hump's 16.2 mV, which belongs to the OTA.
