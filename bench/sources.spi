@@ -28,11 +28,15 @@ Rrst rst_source rst_n 1k
 * step guard
 * ngspice has no maximum step for a time window, but it never steps across a source breakpoint,
 * and it restarts at a tenth of the spacing after each one. This source, on a node of its own, has
-* a vertex every 20 ns from 40 ns to 200 ns after each CLK rising edge, so no step there is longer
-* than about 8 ns where the phases and the chopper switch and the comparator is strobed. The
-* first 40 ns are kept short by the CLK edge's own breakpoints. BS settles up to 284 ns after the
-* edge at slow_cold, where the slowed comparator keeps ngspice's own steps short.
+* a vertex every 20 ns from 70 ns to 190 ns after each CLK rising edge, and at 40 ns and 60 ns, so
+* no step there is longer than about 8 ns where the phases and the chopper switch and the
+* comparator is strobed. The first 40 ns are kept short by the CLK edge's own breakpoints. BS
+* settles up to 284 ns after the edge at slow_cold, where the slowed comparator keeps ngspice's own
+* steps short.
+* No vertex sits at 80 ns, where the chopper's rising clock crosses mid-supply. Once the first
+* integrator's outputs and gate nets carried their capacitors, a step that ended on a vertex at
+* that instant ran away in the modulator bench at typical and at slow_cold.
 .param edge={period / 8}
-Vguard guard 0 pwl(0 0 {edge + 40n} 0 {edge + 60n} 0 {edge + 80n} 0 {edge + 100n} 0 {edge + 120n} 0
-+ {edge + 140n} 0 {edge + 160n} 0 {edge + 180n} 0 {edge + 200n} 0 {period / 2} 0) r=0
+Vguard guard 0 pwl(0 0 {edge + 40n} 0 {edge + 60n} 0 {edge + 70n} 0 {edge + 90n} 0 {edge + 110n} 0
++ {edge + 130n} 0 {edge + 150n} 0 {edge + 170n} 0 {edge + 190n} 0 {period / 2} 0) r=0
 Rguard guard 0 1meg
