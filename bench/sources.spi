@@ -34,8 +34,8 @@ Rrst rst_source rst_n 1k
 * settles up to 284 ns after the edge at slow_cold, where the slowed comparator keeps ngspice's own
 * steps short.
 * No vertex sits at 80 ns, where the chopper's rising clock crosses mid-supply. Once the first
-* integrator's outputs and gate nets carried their capacitors, a step that ended on a vertex at
-* that instant ran away in the modulator bench at typical and at slow_cold.
+* integrator's outputs carried their load capacitors, a step that ended on a vertex at that
+* instant ran away in the modulator bench.
 .param edge={period / 8}
 Vguard guard 0 pwl(0 0 {edge + 40n} 0 {edge + 60n} 0 {edge + 70n} 0 {edge + 90n} 0 {edge + 110n} 0
 + {edge + 130n} 0 {edge + 150n} 0 {edge + 170n} 0 {edge + 190n} 0 {period / 2} 0) r=0

@@ -26,13 +26,6 @@ XMco_pnp oap CHBN OUTN VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow
 XMco_npn oan CHB OUTP VSS sg13_lv_nmos w=2u l=0.13u $ pole far above unity gain
 XMco_npp oan CHBN OUTP VDD sg13_lv_pmos w=4u l=0.13u $ twice n, mid-rail at slow_cold
 
-* gate nets
-* Both input chopper switches of a side are open for about 26 ns as phase 1 starts, and the
-* falling chopper clock, wired beside CP and CN, kicked the floating gate nets down by 22 mV. These
-* capacitors divide the kick, and they narrow the loop's noise bandwidth too.
-XCgp CP VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-XCgn CN VSS cap_cmim w=36.5u l=36.5u $ 2 pF
-
 * output load, across the outputs, one MIM each way
 * The outputs' noise above the loop's unity-gain frequency is the class-AB stage's and Rz's, and
 * the capacitance on the outputs sets how much of it the top plates take away.

@@ -875,6 +875,90 @@ the weak nodes, and only the stock runs of signoff count. In the CI run of ddbbd
 on the stock ngspice at every corner and in all 30 offset samples, at 292 to 298 time points a
 sample period in the modulator and 268 to 283 in the offset bench.
 
+Sampled noise of the first loop
+-------------------------------
+The stretch rows ask for 11 uV of in-band noise at typical and 84 dB from the model, which at -6
+dBFS allows about 11.2 uV in all. The first loop read 12.53 uV at typical and 15.02 uV at fast_hot
+(section "Noise counted at the top plates"), of which phase 1's kT/C is 5.83 uV and 6.89 uV.
+
+Split. Each group of devices was made noiseless in turn, in copies of the noise bench's run folder
+whose devices of that group take a copy of the kit's PSP cards with the thermal and flicker
+coefficients (fnto, the nfa, nfb and nfc terms and their edge terms) at zero. Groups are told apart
+in the extraction by the nets on each device. The table gives the variance of the sampled top-plate
+noise that each group removes, in uV2, in the chop state that the row reads (hand runs of the noise
+bench, extracted first integrator, at 0312098 before and at the drawn block now):
+
+==================================================  ========  ========  ========  ========
+Devices made noiseless                              typical   typical   fast_hot  fast_hot
+                                                    0312098   now       0312098   now
+==================================================  ========  ========  ========  ========
+floating-branch sources XMip1, XMip2                8,158     2,263     11,896    3,257
+input pair                                          4,303     3,429     6,005     4,500
+output PMOS                                         3,447     1,238     5,279     1,911
+floating class-AB devices                           2,656     2,307     4,036     3,192
+first-stage sinks                                   2,574     1,950     3,557     2,512
+output NMOS                                         1,360     462       1,924     655
+CMFB pair and its tail                              856       678       1,346     1,061
+references and class-AB stacks                      14        7         25        14
+switches on a clock or code (not the choppers)      3,100     6,426     4,304     8,726
+chopper switches                                    298       113       291       108
+what is left with every MOS quiet (resistors)       4,716     1,776     6,929     2,534
+sampled variance in all                             31,481    20,650    45,591    28,470
+==================================================  ========  ========  ========  ========
+
+The groups add up to the whole within 2 uV2, so the sources are independent. The switches' part,
+which Cs1 and the temperature set, was 10 % of the whole at 0312098; the OTA's was the rest, with
+Rz most of the resistors' part.
+
+Budget on paper. The in-band noise is sqrt((sigma^2 + (16 kT/C)^2) / 256) for a sampled sigma. 11
+uV at typical allows sigma up to 149.3 uV, 22,280 uV2, so about 9,200 uV2 of the 31,480 had to go.
+The pair and the sinks (6,880 uV2) carry shot noise over the pair's gm and fall only with more pair
+current, which the 4 uW of the plan does not leave. XMip1 and XMip2 at a third of their gm at the
+same current take about 5,400 uV2, and a narrower loop with more load on the outputs takes part of
+what lies above the loop's unity-gain frequency: the output devices, the floating devices and Rz,
+about 12,000 uV2 together. slow_cold (10.04 uV, 84.95 dB from the model in the CI run of ddbbd8e)
+needed nothing. At fast_hot 84 dB would need sigma under about 141 uV, 56 % of the variance gone,
+which leaves the pair and sinks above their share; without more pair current fast_hot can reach
+about 12.5 uV.
+
+The first integrator now has an OTA of its own, cells/ota1.spice (the second keeps cells/ota.spice),
+with three changes:
+
+- XMip1 and XMip2 are 1 um by 20 um in strong inversion, at 0.9 uS against 2.4 uS for a reference
+  unit at the same 100 nA, on a reference of their own (XMipr, a 1 um by 34 um diode, fed from the
+  class-AB stack's xn through XMipk with about 60 nA). At fast_hot they keep 0.21 V of drain
+  headroom and the first stage loses 4 dB of gain.
+- Cc is 13 pF, two 6.5 pF MIMs a side (10 pF before).
+- 2 pF each way across the first integrator's outputs (XClp, XCln).
+
+The switches' variance doubled. Without the output capacitors (a copy of the extraction at typical
+with the two MIMs taken out, hand run) the switches remove 3,360 uV2 and the whole reads 156.5 uV.
+The capacitors hold the outputs, and through Ci1 the summing nodes, still above the loop's
+unity-gain frequency, where the switches' noise lies, so more of each switch's kT/C leaves with the
+top plates. If the summing nodes stood still, each top plate would carry kT NG / Cs1 away, about
+9,250 uV2 for both sides at typical; the switches give about 70 % of that now and a third before.
+The capacitors cost 3,070 uV2 there and take about 6,900 uV2 from the OTA.
+
+About ten sizings of these three levers ran on the schematic and on the extraction before these;
+their figures were not kept. The drawn block now reads (hand runs of signoff sim on the extracted
+first integrator):
+
+=========================  =========  =========  =========
+Corner                     typical    slow_cold  fast_hot
+=========================  =========  =========  =========
+sampled noise              143.7 uV   119.3 uV   168.7 uV
+loop unity gain            59.4 kHz   46.4 kHz   71.4 kHz
+NG                         2.129      2.120      2.139
+noise                      10.71 uV   8.92 uV    12.60 uV
+before (0312098)           12.53 uV   10.04 uV   15.02 uV
+phase margin, phase 2      76.9 deg   66.6 deg   78.8 deg
+phase margin, hold         76.8 deg   64.1 deg   79.5 deg
+gain at 1 Hz               74.4 dB    77.2 dB    66.3 dB
+=========================  =========  =========  =========
+
+settle_int1 reads 0.0026 % at slow_cold and cmfb_int1 81.2 deg there. A hand run of the model bench
+at typical with these figures read 84.26 dB. fast_hot stays above 11 uV, as the budget said.
+
 Reset common mode on the drawn block
 ------------------------------------
 The row reset_common_mode reads the first OTA's gate common mode (g1p and g1n) against V_CMI over
@@ -963,3 +1047,66 @@ The switch sizes are back to those of 0312098 (commit 12d171d, reset bench 38.65
 run, extracted). The row stays open. Its dip is set by the chopper's wiring and its break before
 make, which belong to the layout and the clock generator, and even without the dip it would read
 at least the hump's 16.2 mV, which belongs to the OTA.
+
+The first OTA of "Sampled noise of the first loop" (3c8dfef) read 35.664 mV (+13.96, -35.66).
+Capacitors from CP and CN to VSS then divide the chopper's kick. Hand runs of the reset bench at
+slow_cold, extracted:
+
+===========================================================  =========================
+Change from 3c8dfef                                          reset_common_mode
+===========================================================  =========================
+none                                                         35.664 mV (+13.96, -35.66)
+1 pF from CP and from CN to VSS                              14.119 mV (+12.56, -14.12)
+2 pF from CP and from CN to VSS                              11.904 mV (+11.16, -11.90)
+1 pF on CP and CN, and 1 pF from OUTP and from OUTN to VSS   13.728 mV (+12.13, -13.73)
+2 pF on CP and CN, and 2 pF from OUTP and from OUTN to VSS   12.857 mV (+11.20, -12.86)
+===========================================================  =========================
+
+In the record of the 2 pF run (df58fd7, 12.428 mV with the step guard of "Step guard vertex at
+the chopper's edge") the kick at the start of phase 1 is about 2.6 mV, and two slower parts set
+the row. After release the gate common mode at the end of phase 1 drifts from +1.9 mV to -10.3 mV
+by the sixth period and back to -2.4 mV by the 24th. By the capacitor ratio every phase 2 brings
+the summing nodes only about a fifth of the way back to V_CMI (the top plates' 4 pF against Ci1
+and the gate nets), which would explain the slow drift; we have not traced what drives it. In each
+phase 2 the hump lifts the gate common mode 7 mV to 9 mV above that level about 2 us after the
+edge. Capacitance from the outputs to VSS did not lower the hump.
+
+The gate-net capacitors are not drawn. With them and the capacitors across the outputs, the
+offset bench at slow_cold (hand run at df58fd7) read 0.961 mV trimmed in sample 5, against 1 mV.
+That sample read 0.39 mV at 27 C, took code -1, and then read -0.22 mV at -40 C and 1.32 V but
+-0.96 mV after the step to 1.08 V. The same deck without the gate-net capacitors read 0.25 mV at
+27 C, kept code 0 and read 0.26 mV and 0.08 mV, and without the output capacitors 0.14 mV, 0.20 mV
+and -0.01 mV. Neither capacitor changes the DC solution, so the windows see a slow transient that
+the two together lengthen; we did not trace it. The row stays open at the figure of the drawn
+block.
+
+Step guard vertex at the chopper's edge
+---------------------------------------
+With the gate-net capacitors of "Reset common mode on the drawn block" (df58fd7's circuits), the
+modulator bench stopped with a time step too small at typical on the guard of "Lighter step
+guard", a vertex every 20 ns from 40 ns to 200 ns after each CLK rise. The drawn block without
+them, which keeps the capacitors across the outputs, stopped the same way at 5.592 ms, about 74 ns
+after a CLK rise, with ngspice naming REFP (hand run at typical). The chopper's rising clock crosses
+mid-supply about 80 ns after the CLK rise, and a step that ends on a vertex there meets it at full
+length. The guard now has vertices at 40 ns and 60 ns and every 20 ns from 70 ns to 190 ns, none
+at 80 ns. df58fd7 ran through at every corner with it (83,111, 79,649 and 81,385 time points at
+typical, slow_cold and fast_hot, hand runs), and so does the drawn block (below).
+
+The count rose with the circuits. In 30-period decks at typical (hand runs, 9,214 time points for
+0312098 with the old guard) the drawn block took 9,406 with the old guard and 9,526 with the new
+one. With the new guard the 20 ns before the chopper's edge take 10.9 accepted points a half period
+against 6.3, since the vertices at 60 ns and 70 ns each restart the step there. We tried to give it
+back by repeating the guard from each CLK rise (td of period / 8) rather than from t = 0, which
+drops its last vertex, 22.9 us after the rise in the settled part of a phase. The 30-period deck
+fell to 9,311 and the full modulator runs to 81,828, 77,958 and 79,703, but a slow_cold offset run
+rose from 10,265 to 10,554 time points a sample to 10,842 to 11,155. An RC deck showed why: where
+the guard's first vertex falls on the CLK rise, ngspice drops the clock's breakpoint at the end of
+the edge and steps 25 ns across it, so the circuit's own truncation error has to find the edge. A
+guard that repeats 20 ns after the rise keeps the edge in the RC deck, but read 9,406 in the
+30-period deck and 10,610 for the first offset sample at slow_cold, against 10,323 with the guard as
+committed. Neither was kept.
+
+The drawn block as committed read 83,480, 79,571 and 81,319 time points in the modulator bench
+(hand runs at typical, slow_cold and fast_hot), 307, 293 and 299 a sample period, and 10,265 to
+10,554 a sample in the offset bench at slow_cold (280 to 288 a sample period). The modulator at
+typical is 2.4 % over the 300 a sample period that the CI budget allows.

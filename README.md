@@ -173,7 +173,7 @@ units in the middle row, inside a ring of dummy MIMs. The trim units of each sid
 array on one top-plate sheet, with the bits placed point-symmetrically and a ring of dummies. The
 OTA's input pair is drawn in common centroid (ABBA) with a shorted dummy at each end, and every
 net runs on its own Metal3 track with a VSS shield beside it. The script reads every device's type,
-terminals and size from cells/integrator1.spice and cells/ota.spice, and keeps only the placement
+terminals and size from cells/integrator1.spice and cells/ota1.spice, and keeps only the placement
 by device name and the layout's own choices. The input chopper ends the NMOS switches beside the
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
@@ -250,7 +250,7 @@ make plots RUN="CI run of 0123abc"   # the datasheet's plots from build/signoff/
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: bias, ota, integrator1, integrator2, comparator, clockgen, modulator |
+| cells/ | one SPICE subcircuit a block: bias, ota (second integrator), ota1 (first integrator), integrator1, integrator2, comparator, clockgen, modulator |
 | bench/ | ngspice testbenches for the specification's and the project's rows, the gain calculation (bench/gain.py), the loop check (bench/loopcheck.py), the loop margins (bench/margin.py), the noise estimate (bench/noise.py), the run statistics (bench/runstats.py), the model and agreement benches (bench/model.py, bench/agreement.py), the model's runner (bench/behavioural.py) and its spectrum (bench/spectrum.py), the trim controller's bench and reset test (bench/trim_ctrl.py and the two testbenches), and the recorded trim transfer |
 | rtl/ | the trim controller in SystemVerilog |
 | flow/ | the trim controller's stock OpenROAD flow: script, ORFS configuration, SDC and the timing script |
