@@ -32,10 +32,14 @@ Cw_outn outn 0 20f
 .control
 * phase 2 (sense and refresh capacitors joined) and phase 1 (refresh capacitors away), each with
 * the chopper straight (1) and crossed (0)
+* Every ac solves its own operating point, and from the state that the analysis before it left,
+* the phase-1 point at typical came out of source stepping with milliamps drawn from REFP, REFN and
+* VCM and no common-mode gain. So each analysis starts again from the parsed circuit.
 foreach held 2 1
   let level = 2 - $held
-  alter vphase dc=$&level
   foreach state 1 0
+    reset
+    alter vphase dc=$&level
     alter vchop dc=$state
     alter vbreak acmag=1
     alter iinject acmag=0
@@ -44,8 +48,13 @@ foreach held 2 1
     let returned = v(cms)
     let driven = v(cmg)
     wrdata phase$held{}_chop$state{}_voltage.dat returned driven
+
+    reset
+    alter vphase dc=$&level
+    alter vchop dc=$state
     alter vbreak acmag=0
     alter iinject acmag=1
+    op
     ac dec 20 100 100meg
     let current = -i(vbreak)
     wrdata phase$held{}_chop$state{}_current.dat current

@@ -1110,3 +1110,17 @@ The drawn block as committed read 83,480, 79,571 and 81,319 time points in the m
 (hand runs at typical, slow_cold and fast_hot), 307, 293 and 299 a sample period, and 10,265 to
 10,554 a sample in the offset bench at slow_cold (280 to 288 a sample period). The modulator at
 typical is 2.4 % over the 300 a sample period that the CI budget allows.
+
+Operating point of the common-mode loop bench
+---------------------------------------------
+With the first integrator's own OTA, cmfb_int1 at typical stopped in CI with a loop gain of -41.3
+dB at 100 Hz in phase 1 (CI run of a692bdd). Every ac analysis solves its operating point again,
+and the kit's OSDI devices start from the state that the analysis before left. After the earlier
+cases, source stepping in phase 1 reached a point with 1.48 mA, 0.55 mA and 1.02 mA drawn from
+REFP, REFN and VCM, no MOS device carrying more than 126 nA, and no common-mode gain. Which element
+carried the current was not found. A hint on the floating-branch nodes (gb1, gb2) fixed typical but
+led slow_cold to a point of the same kind when it was 80 mV off, and with a reset before each case
+only, the current injection of one phase-1 case still read 12.0 dB against 27.5 dB for the other
+chop state. The bench now parses the circuit again before each ac analysis, and all four cases read
+the same in both chop states at every corner: 86.7, 81.2 and 88.6 deg (typical, slow_cold,
+fast_hot, hand runs, extracted).
