@@ -35,8 +35,9 @@ Block diagram
 
 The first integrator takes 1/7 of the input and of the feedback, and the second takes 7/2 of v1
 and 1 of the feedback, so STF = z^-2 and NTF = (1 - z^-1)^2. Both integrators are delaying and
-share one OTA design, a PMOS-input two-stage Miller amplifier with a class-AB output, a series
-nulling resistor and switched-capacitor common-mode feedback. Every capacitor is cap_cmim.
+share one OTA topology, a PMOS-input two-stage Miller amplifier with a class-AB output, a series
+nulling resistor and switched-capacitor common-mode feedback. The first integrator's copy has
+floating-branch sources of low gm and 13 pF of Cc for its noise. Every capacitor is cap_cmim.
 
 Pins
 ----
@@ -96,7 +97,7 @@ case).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of ddbbd8e (``bash .ci/run`` on a fresh clone of that
+Every figure below comes from the CI run of 9ba632a (``bash .ci/run`` on a fresh clone of that
 commit), except the trim transfer, which ``make trim-transfer`` measured once on commit cb9e738. The
 minimum and maximum are over the three corners and the typical figure is at typical. The source
 says where each figure comes from: transistors with the first integrator extracted from its layout
@@ -115,58 +116,58 @@ schematic, or the behavioural model with its parameters from transistor runs at 
      - source
      - limit
    * - Differential gain over ideal, +/-0.25 V, 128 cycles
-     - 0.99926
-     - 0.99960
-     - 0.99960
+     - 0.99910
+     - 0.99963
+     - 0.99963
      -
      - transistors, first integrator extracted
      - 0.98 to 1.02
    * - Macro power, logic aside
-     - 2.076
-     - 3.546
-     - 6.564
+     - 2.141
+     - 3.634
+     - 6.706
      - uW
      - transistors, first integrator extracted
      - 5 at typical
    * - SNDR, -6 dBFS at 10.25 Hz, 1 Hz to 32 Hz
-     - 81.48
-     - 82.84
-     - 84.95
+     - 82.99
+     - 84.26
+     - 85.78
      - dB
      - behavioural model
      - at least 78
    * - In-band input noise, estimate from .noise and kT/C
-     - 10.04
-     - 12.53
-     - 15.02
+     - 8.92
+     - 10.71
+     - 12.60
      - uV rms
      - noise bench, extracted
      -
    * - Model gain against the transistors' gain
-     - 0.049
-     - 0.049
-     - 0.081
+     - 0.047
+     - 0.047
+     - 0.083
      - %
      - model and transistors
      - at most 1
    * - Input offset before trim, 10 mismatch samples a corner
-     - 0.12
-     - 0.15 to 0.33
+     - 0.013
+     - 0.017 to 0.33
      - 0.33
      - mV
      - offset bench, extracted
      - reported
    * - Input offset after trim, 1.08 V to 1.32 V, -40 C to 105 C
-     - 0.14
-     - 0.17 to 0.33
-     - 0.45
+     - 0.050
+     - 0.050 to 0.36
+     - 0.39
      - mV
      - offset bench, extracted
      - at most 1.0
    * - First OTA phase margin, integrating phase, worse chop state
-     - 79.5
-     - 86.6
-     - 88.8
+     - 66.6
+     - 76.9
+     - 78.8
      - deg
      - loop bench, extracted
      - at least 55
@@ -214,7 +215,7 @@ schematic, or the behavioural model with its parameters from transistor runs at 
      - at least 5
    * - Trim step near code 0, and over the span
      -
-     - 0.734, 0.772
+     - 0.733, 0.772
      -
      - mV
      - trim bench, extracted, typical
@@ -229,16 +230,17 @@ schematic, or the behavioural model with its parameters from transistor runs at 
    * - OTA1 input common mode after reset
      -
      -
-     - 38.7
+     - 35.7
      - mV
      - reset bench, extracted, slow_cold
      - at most 10 (not met)
 
-The last row is open. After release from reset at slow_cold the first OTA's input common mode
-leaves V_CMI by 38.7 mV for the first 15 ns of every phase 2, where the two top-plate switches pass
-Cdac1's charge at different speeds. Power at fast_hot exceeds 5 uW, which the specification sets at
-typical only. The stretch SNDR of 84 dB is met at slow_cold only, and the stretch noise of 11 uV at
-typical is not met (12.53 uV).
+The last row is open. After release from reset at slow_cold the first OTA's input common mode leaves
+V_CMI by 35.7 mV. The deepest dip comes as phase 1 starts, where both chopper clocks are low for a
+moment and the falling one pulls the OTA's floating gate nets down. Power at fast_hot exceeds 5 uW,
+which the specification sets at typical only. The stretch SNDR of 84 dB is met at typical and
+slow_cold and reads 82.99 dB at fast_hot, and the stretch noise of 11 uV at typical is met (10.71
+uV).
 
 Trim procedure
 --------------
@@ -264,7 +266,7 @@ whole search from the START edge     5380                       0.328 s
 ===================================  =========================  ==================
 
 The controller's bench runs this search around the behavioural model (noise off, each trim bit's
-weight as measured) for 20 injected offsets. In the CI run of ddbbd8e each ended as expected:
+weight as measured) for 20 injected offsets. In the CI run of 9ba632a each ended as expected:
 
 ==============================================  ==================  ======================
 Offset (mV)                                     code                outcome
@@ -281,12 +283,12 @@ half steps between -16 and -15, 14 and 15       -15, +14            DONE, either
 ==============================================  ==================  ======================
 
 Each search took 5380 periods from the START edge (0.328 s). The last word differed from the
-expected residual by at most 3.8 counts, and with the model's noise on the word scatters by 1.9
+expected residual by at most 4.2 counts, and with the model's noise on the word scatters by 1.7
 counts rms at typical. A reset test in Icarus checked the outputs at every clock edge from reset
 on, 12,843 checks with inputs unknown before and during reset, and found no unknown output.
 
 The kit's stock OpenROAD flow places and routes the controller on sg13g2_stdcell at its slow and
-fast corners with a 5 % derate, each timed alone afterwards (CI run of ddbbd8e):
+fast corners with a 5 % derate, each timed alone afterwards (CI run of 9ba632a):
 
 ===================================  ================================
 Figure                               result
@@ -329,7 +331,7 @@ Plots
 
 .. image:: corners.png
 
-The drawn first integrator (742.3 um by 224.4 um):
+The drawn first integrator (862.1 um by 225.4 um):
 
 .. image:: integrator1_layout.png
 

@@ -957,7 +957,11 @@ gain at 1 Hz               74.4 dB    77.2 dB    66.3 dB
 =========================  =========  =========  =========
 
 settle_int1 reads 0.0026 % at slow_cold and cmfb_int1 81.2 deg there. A hand run of the model bench
-at typical with these figures read 84.26 dB. fast_hot stays above 11 uV, as the budget said.
+at typical with these figures read 84.26 dB, and the CI run of 9ba632a read 84.26, 85.78 and 82.99
+dB at typical, slow_cold and fast_hot. fast_hot stays above 11 uV, as the budget said. In the same
+run the chop bench's straight run at slow_cold moved the offset by 9.07 mV for 5 mV at one OTA
+gate, an NG of 1.81 against 2.120 from the capacitors (10.64 mV before); typical and fast_hot read
+2.11 and 2.08. We have not traced it.
 
 Reset common mode on the drawn block
 ------------------------------------

@@ -66,7 +66,7 @@ planted chop fault.
      - medium
      - Reset ties the summing nodes to V_CMI and the outputs to VCM, holds phase 1, and clamps each OTA first-stage output to its replica so that the output stage does not fight the clear switches.
      - bench reset at slow_cold: OTA1 input common mode within 10 mV of V_CMI over 24 periods after a 2 ms reset.
-     - Open: the reset bench runs through at slow_cold and reads 40.8 mV in the CI run of c48441a (93.8 mV in that of 44ac2a1, 177.1 mV in that of 1b2c545). The clamp leaves only a few millivolts at release since the OTA's reference fix; the figure is a dip at the start of every phase 2 (R18).
+     - Open: the reset bench runs through at slow_cold and reads 35.7 mV in the CI run of 9ba632a (40.8 mV in that of c48441a, 93.8 mV in that of 44ac2a1, 177.1 mV in that of 1b2c545). The clamp leaves only a few millivolts at release since the OTA's reference fix; the figure is a dip as each phase 1 starts (R18).
    * - R8
      - The port table gave the input pins twice the -6 dBFS level.
      - medium
@@ -132,7 +132,7 @@ planted chop fault.
      - medium
      - A 2 pF MIM across each floating class-AB pair (XCab1, XCab2, gb to ga) makes the NMOS gate follow the PMOS gate in a step; the hump fell from +77.4 mV to +16.8 mV (schematic). Resizing the output NMOS (with its replica and the sinks in the first attempt) was tried four ways and not kept (design notes, "Output pull-down").
      - reset_common_mode at slow_cold; the margins, loop rows and power at every corner.
-     - Open: 40.8 mV at slow_cold, extracted, CI runs of c48441a and 0444682 (93.8 mV in that of 44ac2a1). A dip in the first 15 ns of phase 2 from the two 0.3 um top-plate switches now sets the figure; the row is in signoff/pending with its attempts.
+     - Open: 35.7 mV at slow_cold, extracted, CI run of 9ba632a (40.8 mV in those of c48441a and 0444682, 93.8 mV in that of 44ac2a1). The deepest dip comes as phase 1 starts, where the falling chopper clock pulls the OTA's floating gate nets down, not from the top-plate switches: three switch sizes left the row near 39 mV. 2 pF from each gate net to VSS gave 11.9 mV but moved one slow_cold sample's trimmed offset to 0.96 mV and is not drawn (design notes, "Reset common mode on the drawn block"). The row is in signoff/pending with its attempts.
    * - R19
      - An offset in the model reads as noise: with 65,536 periods under a Blackman-Harris window a DC level fills bins 0 to 3, and 0.142 mV counted from bin 1 adds 100 uV against a 14 uV floor (65.0 dB against 82.4 dB by the loop equations).
      - high
@@ -193,13 +193,13 @@ planted chop fault.
      - high
      - The nodes that ran away with longer steps were found with the diagnostic ngspice and slowed (comparator outputs, buffers, SR latch and StrongARM, clock generator inverters and CLKS, the next stages' outputs), and the guard then lightened to a vertex every 20 ns from 40 ns to 200 ns, with steps of at most 6 us where the circuit is settled (design notes, "Lighter step guard"). The offset bench runs three transients a sample with one-chop-period windows and both supplies in one run (design notes, "Offset windows of one chop period"), and the modulator and agreement benches settle 4 periods instead of 16.
      - Time points and CPU of every long bench in the README, from the CI run; every long bench runs through at every corner and sample.
-     - Held: in the CI run of ddbbd8e the decks that print a count held 720,460 time points (and the model's block transients about 133,000 more), at most 298 a sample period (modulator at fast_hot) and 80,983 a run; 18.9 minutes on 8 cores and 131.7 CPU minutes, every row met before still met. On one run at typical on the circuits of 9eda647, 8 of the 10 samples' trimmed offsets agreed with the older bench within 0.05 mV and samples 1 and 2 read 0.059 mV and 0.057 mV less, because the reading still drifts after reset (design notes, "Offset windows of one chop period"); all codes agreed.
+     - Held: in the CI run of ddbbd8e the decks that print a count held 720,460 time points (and the model's block transients about 133,000 more), at most 298 a sample period (modulator at fast_hot) and 80,983 a run; 18.9 minutes on 8 cores and 131.7 CPU minutes, every row met before still met. In the CI run of 9ba632a, with the first integrator's own OTA, they held 731,073 and the modulator and the agreement's transistor run at typical 307 a sample period, 2.4 % over the budget (design notes, "Step guard vertex at the chopper's edge"); 16.5 minutes on 8 cores. On one run at typical on the circuits of 9eda647, 8 of the 10 samples' trimmed offsets agreed with the older bench within 0.05 mV and samples 1 and 2 read 0.059 mV and 0.057 mV less, because the reading still drifts after reset (design notes, "Offset windows of one chop period"); all codes agreed.
    * - R29
      - The noise count was right only by cancelling errors: summing-node density to ten times the unity-gain frequency, a noise gain of (C_T + C_pS) / Cdac1 = 2.41 to 2.46, and Cs1 for kT/C from the DAC pin's current.
      - medium
      - The noise bench counts the charge that leaves with each top-plate node, sum C (V_T - V) over every capacitor on it at the corner's MIM value, from 1 kHz to 1 GHz in both chop states, over Cs1 itself, with kT/C from Cs1 itself; NG = C_T / Cs1 serves the noise, the offset and the model (design notes, "Noise counted at the top plates").
      - inband_noise_circuit and the model's noise at every corner; the chop bench's straight run; tests/test_noise.py on known densities and capacitor lists.
-     - Held: 12.53, 10.04 and 15.02 uV with NG 2.129, 2.120 and 2.139 (typical, slow_cold, fast_hot), extracted, CI run of ddbbd8e; with the chopper held straight 5 mV at one OTA gate moved the offset by 10.46, 10.64 and 10.45 mV, an NG of 2.09, 2.13 and 2.09.
+     - Held: 10.71, 8.92 and 12.60 uV with NG 2.129, 2.120 and 2.139 (typical, slow_cold, fast_hot), extracted, CI run of 9ba632a (12.53, 10.04 and 15.02 uV in that of ddbbd8e). With the chopper held straight 5 mV at one OTA gate moved the offset by 10.53, 9.07 and 10.41 mV, an NG of 2.11, 1.81 and 2.08; the slow_cold reading came with the first integrator's own OTA (10.64 mV in the CI run of ddbbd8e) and is not traced yet.
    * - R30
      - One bench cannot carry both the gain and the agreement, since the locked rows name modulator.gain and agreement.gain_error_pct.
      - high
@@ -221,9 +221,9 @@ planted chop fault.
    * - R33
      - 84 dB at fast_hot lies beyond the OTA's levers within 4 uW.
      - medium
-     - The loop's figure is to be split into the switches' part and the OTA's before sizing, with the first OTA's own reference and Cc raised together as a lever. Part of the first loop's noise work.
+     - The loop's figure was split into the switches' part and the OTA's device groups before sizing. The first integrator now has an OTA of its own (cells/ota1.spice): floating-branch sources of low gm on a reference of their own and Cc 13 pF, with 2 pF each way across the integrator's outputs.
      - model_sndr_stretch printed at every corner; the noise bench's split in the design notes.
-     - Open: model_sndr_stretch read 82.84, 84.95 and 81.48 dB (typical, slow_cold, fast_hot), CI run of ddbbd8e; the split is not done.
+     - Open at fast_hot: model_sndr_stretch read 84.26, 85.78 and 82.99 dB (typical, slow_cold, fast_hot) and inband_noise_stretch 10.71 uV, CI run of 9ba632a (82.84, 84.95 and 81.48 dB and 12.53 uV in that of ddbbd8e). The split and the budget are in the design notes ("Sampled noise of the first loop"); at fast_hot 84 dB needs more pair current than 4 uW allows, and macro power at typical is 3.634 uW.
 
 R10 and R11 came from a second reading of the plan, with no simulation. Two changes of the plan
 were made while designing and are recorded here for the next review: reset holds phase 1 instead

@@ -23,12 +23,14 @@ carries a 5-bit offset trim on the first integrator's summing node.
                                    +------------+
 ```
 
-Both integrators are delaying and share one OTA design: a PMOS-input two-stage Miller amplifier
+Both integrators are delaying and share one OTA topology: a PMOS-input two-stage Miller amplifier
 whose output stage is class AB under floating class-AB control, with a series nulling resistor and
-switched-capacitor common-mode feedback. Switches on capacitor bottom plates are transmission gates,
-the top plates switch at V_CMI (0.25 V, the OTA input common mode), and every capacitor is
-cap_cmim. The trim units hang on the switched top-plate node of Cdac1, so each set unit moves a
-fixed charge into the first integrator every period.
+switched-capacitor common-mode feedback. The first integrator's OTA (cells/ota1.spice) has
+floating-branch sources of low gm on a reference of its own and 13 pF of Cc, and the first
+integrator carries 2 pF each way across its outputs, all for the noise. Switches on capacitor bottom
+plates are transmission gates, the top plates switch at V_CMI (0.25 V, the OTA input common mode),
+and every capacitor is cap_cmim. The trim units hang on the switched top-plate node of Cdac1, so
+each set unit moves a fixed charge into the first integrator every period.
 
 The first OTA is chopped at fs/2, because its flicker noise alone would cost about 10 dB of the
 78 dB. An input chopper of four NMOS switches at V_CMI sits between the summing nodes and the OTA's
@@ -50,7 +52,7 @@ every figure at each corner with its source, the trim procedure with its timing,
 
 ## Results
 
-Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit ddbbd8e, whose
+Every figure below comes from the CI run of `bash .ci/run` on a fresh clone of commit 9ba632a, whose
 `signoff run signoff/rufsigmadelta.toml` ended SIGNOFF OPEN with reset_common_mode its one open
 row, and whose `signoff run signoff/integrator1.toml` ended SIGNOFF PASS. Each bench ran at the
 three corners of the specification (typical: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C, res and
@@ -61,25 +63,26 @@ with their reasons.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| gain_typical, gain | 0.98 to 1.02 | 0.99926 | fast_hot | transistors, first integrator extracted | met |
-| power | at most 5 uW at typical | 3.546 uW | typical | transistors, first integrator extracted | met |
-| phase_margin_int1, worse chop state | at least 55 deg | 79.5 deg | slow_cold | loop bench, extracted | met |
+| gain_typical, gain | 0.98 to 1.02 | 0.99910 | fast_hot | transistors, first integrator extracted | met |
+| power | at most 5 uW at typical | 3.634 uW | typical | transistors, first integrator extracted | met |
+| phase_margin_int1, worse chop state | at least 55 deg | 66.6 deg | slow_cold | loop bench, extracted | met |
 | phase_margin_int2 | at least 55 deg | 87.9 deg | slow_cold | loop bench, schematic | met |
 | bias_startup | at most 200 us | 7.39 us | slow_cold | start-up bench, schematic | met |
-| offset_trimmed, 10 samples a corner | at most 1.0 mV | 0.45 mV | fast_hot | offset bench, extracted | met |
-| model_sndr, -6 dBFS at 10.25 Hz | at least 78 dB | 81.48 dB | fast_hot | behavioural model | met |
-| model_gain_agreement | at most 1 % | 0.081 % | fast_hot | model against transistors | met |
+| offset_trimmed, 10 samples a corner | at most 1.0 mV | 0.39 mV | fast_hot | offset bench, extracted | met |
+| model_sndr, -6 dBFS at 10.25 Hz | at least 78 dB | 82.99 dB | fast_hot | behavioural model | met |
+| model_gain_agreement | at most 1 % | 0.083 % | fast_hot | model against transistors | met |
 | trim_bench, trim_reset | 0 failures, 0 unknown outputs | 0 of 20 cases, 0 of 12,843 checks | typical | controller around the model, Icarus | met |
 | trim_route, trim_setup_slack, trim_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 24,410 ns, 0.133 ns | slow and fast | stock OpenROAD flow | met |
-| reset_common_mode | at most 10 mV | 38.7 mV | slow_cold | reset bench, extracted | open |
-| model_sndr_stretch, inband_noise_stretch | at least 84 dB, at most 11 uV | 81.48 dB, 12.53 uV | fast_hot, typical | model, and .noise with kT/C | stretch, not met (84.95 dB at slow_cold) |
+| reset_common_mode | at most 10 mV | 35.7 mV | slow_cold | reset bench, extracted | open |
+| model_sndr_stretch | at least 84 dB | 84.26, 85.78, 82.99 dB (typical, slow_cold, fast_hot) | fast_hot | behavioural model | stretch, met at typical and slow_cold |
+| inband_noise_stretch | at most 11 uV at typical | 10.71 uV | typical | .noise with kT/C, extracted | stretch, met |
 
 The project's own rows in the same run (the loop check, hold-phase and common-mode margins, the
 first loop's noise estimate, settling, the chopper, the clocks, the comparator and the trim step)
 are all met, and the run's spec/table.md lists each at every corner. The planted bias start-up
 fault (the start-up capacitor taken to VDD) was caught by bias_startup in the same run, the
 planted layout fault by LVS, the planted chop fault (the chop flip-flop fed from its own Q, so that
-CH never toggles) by model_sndr, which fell to 72.04, 73.18 and 70.63 dB (typical, slow_cold,
+CH never toggles) by model_sndr, which fell to 73.75, 74.76 and 72.26 dB (typical, slow_cold,
 fast_hot), and the planted logic fault (the comparison of c and c + 1 reversed) by trim_bench, with
 14 of its 20 cases missed.
 
@@ -89,25 +92,28 @@ each phase 2 (the ideal loop reaches 0.18 V at +/-0.25 V), the second integrator
 against both rails at every point, the bit density of each counted window, the DAC level that
 each step of the first integrator shows against the bit on BS, and every CLKS period. The power
 figure adds the magnitude of each reference pin's current times its voltage to the supply's
-power. At typical VDD carries 2.945 uA, REFP 10.18 nA, REFN -10.42 nA and VCM 0.58 nA.
+power. At typical VDD carries 3.018 uA, REFP 10.19 nA, REFN -10.45 nA and VCM 0.58 nA.
 
-After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 38.7 mV, so the
-row stays open. It is a dip in the first 15 ns of every phase 2, where the two top-plate switches
-pass Cdac1's charge at different speeds; a 2 pF capacitor across each floating class-AB pair has
-already brought the hump that followed it, from the weak output pull-down, from +77.4 mV to
-+16.8 mV (schematic; design notes, "Output pull-down").
+After release from reset at slow_cold, the OTA1 input common mode leaves V_CMI by 35.7 mV, so the
+row stays open. The deepest dip comes as phase 1 starts, where both chopper clocks are low for about
+26 ns and the falling one, wired beside the OTA's floating gate nets, pulls them down. The outputs'
+hump in phase 2 reads +14.0 mV. 2 pF from each gate net to VSS brought the row to 11.9 mV in a hand
+run, but moved one slow_cold sample's trimmed offset to 0.96 mV, so they are not drawn (design
+notes, "Reset common mode on the drawn block").
 
 The noise row is the circuit's share of the noise budget, counted by the charge that each side's
 top-plate node carries away when its phase-2 switch opens: the sum of C (V_T - V) over every
 capacitor on that node (Cs1, Cdac1, the trim units and the extracted wiring, at the corner's MIM
 value), formed by noiseless sources in the first integrator's phase-2 network. Its .noise density
-from 1 kHz to 1 GHz, over Cs1 and the root of the OSR, in the worse chop state, is added to
-4 kT / (Cs1 OSR) for phase 1. It read 12.53, 10.04 and 15.02 uV (typical, slow_cold, fast_hot), of
-which kT/C is 5.83, 4.90 and 6.89 uV. The noise gain NG = C_T / Cs1 is 2.129, 2.120 and 2.139 on
-the extracted block, and the chop bench confirms it on the offset: with the chopper held straight,
-5 mV in series with one OTA gate moves the offset by 10.46, 10.64 and 10.45 mV (NG 2.09, 2.13 and
-2.09). It is an estimate from .noise and kT/C, not a spectrum; the behavioural model turns it into
-SNDR (below; design notes, "Noise counted at the top plates").
+from 1 kHz to 1 GHz, over Cs1 and the root of the OSR, in the worse chop state, is added to 4 kT /
+(Cs1 OSR) for phase 1. It read 10.71, 8.92 and 12.60 uV (typical, slow_cold, fast_hot), of which
+kT/C is 5.83, 4.90 and 6.89 uV, against 12.53, 10.04 and 15.02 uV before the first integrator had an
+OTA of its own. The noise gain NG = C_T / Cs1 is 2.129, 2.120 and 2.139 on the extracted block. The
+chop bench checks it on the offset: with the chopper held straight, 5 mV in series with one OTA gate
+moves the offset by 10.53, 9.07 and 10.41 mV (NG 2.11, 1.81 and 2.08). The low slow_cold reading is
+new with this OTA (10.64 mV before) and is not traced yet. The noise row is an estimate from .noise
+and kT/C, not a spectrum; the behavioural model turns it into SNDR (below; design notes, "Noise
+counted at the top plates" and "Sampled noise of the first loop").
 
 The loop benches hold each integrator in one phase with bench sources and break its loop at the
 pins that the level above joins: the OTA's gates for the differential loops, and the CMFB pair's
@@ -137,21 +143,21 @@ sequence, so a chopper that stops toggling shows in the model. Cs, Cdac, Ci and 
 read from the netlist (the extraction for the first integrator). The spectrum takes 65,536 periods
 of a -6 dBFS tone at 10.25 Hz, removes the mean, applies a Blackman-Harris window and counts noise
 and distortion from 1 Hz to 32 Hz. The printed noise_uv is the estimate from .noise and kT/C that
-the model injects, and the spectrum's own in-band noise read 12.74, 10.00 and 14.91 uV against it.
+the model injects, and the spectrum's own in-band noise read 10.83, 9.09 and 12.53 uV against it.
 
-The parameters of the CI run of ddbbd8e:
+The parameters of the CI run of 9ba632a:
 
 | Parameter | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|
-| OTA1 DC gain, gates to outputs | 5136 | 7129 | 3311 | noise deck, extracted |
-| first loop's unity-gain frequency | 80.9 kHz | 66.3 kHz | 101.3 kHz | noise deck, extracted |
+| OTA1 DC gain, gates to outputs | 5234 | 7285 | 2056 | noise deck, extracted |
+| first loop's unity-gain frequency | 59.4 kHz | 46.4 kHz | 71.4 kHz | noise deck, extracted |
 | noise gain ng1 = C_T / Cs1 | 2.129 | 2.120 | 2.139 | noise deck, extracted netlist |
-| sampled OTA noise a period, from the top-plate charge | 83.4 uV | 66.2 uV | 99.8 uV | noise deck, extracted |
-| 1/f coefficient K | 1.14e-10 V2 | 0.89e-10 V2 | 1.56e-10 V2 | noise deck, extracted |
+| sampled OTA noise a period, from the top-plate charge | 67.5 uV | 56.3 uV | 78.9 uV | noise deck, extracted |
+| 1/f coefficient K | 0.77e-10 V2 | 0.61e-10 V2 | 1.07e-10 V2 | noise deck, extracted |
 | kT/C a period, input-referred | 93.2 uV | 78.4 uV | 110.3 uV | 4 kT / Cs1, Cs1 the MIM at the corner |
-| first integrator's slew rate and swing, differential | 1.97 V/us, 1.198 V | 1.18 V/us, 1.080 V | 1.79 V/us, 1.313 V | bench/model_int1.sp, extracted |
-| second loop's DC gain and unity-gain frequency | 625, 25.0 kHz | 513, 20.8 kHz | 755, 31.4 kHz | loop_int2 deck, schematic |
-| second integrator's slew rate and swing, differential | 1.17 V/us, 1.125 V | 1.05 V/us, 1.014 V | 1.27 V/us, 1.294 V | bench/model_int2.sp, schematic |
+| first integrator's slew rate and swing, differential | 0.50 V/us, 1.198 V | 0.81 V/us, 1.079 V | 0.26 V/us, 1.313 V | bench/model_int1.sp, extracted |
+| second loop's DC gain and unity-gain frequency | 625, 25.0 kHz | 513, 20.8 kHz | 755, 31.5 kHz | loop_int2 deck, schematic |
+| second integrator's slew rate and swing, differential | 1.17 V/us, 1.125 V | 1.03 V/us, 1.014 V | 1.27 V/us, 1.294 V | bench/model_int2.sp, schematic |
 | Cs1, Cdac1, Ci1 | 1.920, 1.920, 13.48 pF | | | extracted netlist, nominal MIM |
 | trim bits 0 to 4 | +0.700, +1.627, +3.008, +6.351, -12.491 mV | | | extracted netlist |
 | chop sequence after reset | -1, +1, -1, +1, ... | same | same | bench/model_chop.sp, schematic |
@@ -178,43 +184,44 @@ by device name and the layout's own choices. The input chopper ends the NMOS swi
 input pair, and the output chopper's transmission gates straddle the well edge beside the output
 devices; each runs in an order mirrored about its centre with plus and minus exchanged, and its
 stubs and the tracks of the partner nets (SP and SN, CP and CN, oap and oan) are drawn equal.
-signoff/integrator1.toml judges the block alone. In the CI run of ddbbd8e:
+signoff/integrator1.toml judges the block alone. In the CI run of 9ba632a:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS | match |
-| extraction | 9418 fF of wiring capacitance |
-| phase_margin_int1, extracted, worse chop state | 86.6, 79.5, 88.8 deg at 81.0, 66.3, 101 kHz (typical, slow_cold, fast_hot) |
+| extraction | 10,476 fF of wiring capacitance |
+| phase_margin_int1, extracted, worse chop state | 76.9, 66.6, 78.8 deg at 59.4, 46.4, 71.4 kHz (typical, slow_cold, fast_hot) |
 | planted layout fault (one Ci1 unit on the other side) | caught by LVS |
-| area | 742.3 um by 224.4 um, 0.167 mm2 |
+| area | 862.1 um by 225.4 um, 0.194 mm2 |
 
 ### Run time
 
 CI counts its cost in transient time points, which no host changes: at most 1.0 million in the
 whole run, at most 300 a sample period in every long bench, and no run above 100,000. In the CI
-run of ddbbd8e:
+run of 9ba632a:
 
 | Bench | Time points a run | A sample period | CPU a run | Runs | Time points in all |
 |---|---|---|---|---|---|
-| modulator | 80,500, 79,413, 80,983 (typical, slow_cold, fast_hot) | 296, 292, 298 | 846 s, 864 s, 904 s | 3 | 240,896 |
-| agreement, transistor run | 21,907, 21,627, 22,116 | 295, 291, 298 | 231 s, 233 s, 247 s | 3 | 65,650 |
-| offset | 9,825 to 10,361 a sample (three runs) | 268 to 283 | 96 s a sample | 30 | 303,559 |
-| trim | 10,967 (five runs) | 267 | 102 s | 1 | 10,967 |
-| reset | 13,126 | 231 | 109 s | 1 | 13,126 |
-| chop | 6,598 to 6,653 (three runs) | 270 | 57 s to 59 s | 3 | 19,879 |
-| clockgen, comparator, startup | 2,016 to 11,718 | | 1 s to 30 s | 9 | 66,383 |
+| modulator | 83,480, 79,571, 81,319 (typical, slow_cold, fast_hot) | 307, 293, 299 | 717 s, 761 s, 786 s | 3 | 244,370 |
+| agreement, transistor run | 22,766, 21,614, 22,224 | 307, 291, 299 | 187 s, 200 s, 206 s | 3 | 66,604 |
+| offset | 10,061 to 10,554 a sample (three runs) | 275 to 288 | 72 s to 91 s a sample | 30 | 308,869 |
+| trim | 11,377 (five runs) | 277 | 87 s | 1 | 11,377 |
+| reset | 13,211 | 233 | 95 s | 1 | 13,211 |
+| chop | 6,685 to 6,862 (three runs) | 273 to 280 | 47 s to 48 s | 3 | 20,259 |
+| clockgen, comparator, startup | 2,015 to 11,718 | | 1 s to 30 s | 9 | 66,383 |
 
-The decks that print a count hold 720,460 time points, against about 2.4 million before. The
-model's block transients (bench/model_int1.sp, model_int2.sp and model_chop.sp, run by the model,
-agreement and controller benches and by the planted chop fault, 11 runs of each) print none; their
-records hold 132,697 accepted time points, so the whole run stays near 0.86 million with their
-rejected steps. The whole `bash .ci/run` took 18.9 minutes of wall time on 8 cores and 131.7 CPU
-minutes, against 46.3 minutes and 336 CPU minutes for the CI run of 6e80233 on this machine. On
-2 cores the same CPU would take about 66 minutes, within the 90 that CI allows there, and the
-30 minutes asked for on 8 cores are met. The CI run of 6d3b141, whose benches copy a repeated offset reading and
-drive the trim pins from VCVS again, took 20.3 minutes and 140.4 CPU minutes for 720,387 counted
-time points, and moved no row by more than 0.015 mV (offset) or 0.14 uV (chop_rejection).
+The decks that print a count hold 731,073 time points (720,460 in the CI run of ddbbd8e, before
+the first integrator had an OTA of its own). The modulator and the agreement's transistor run at
+typical take 307 points a sample period, 2.4 % over the budget: the slower first loop and its
+output capacitors added about 2 % and the step guard's vertices around the chopper's edge the rest
+(design notes, "Step guard vertex at the chopper's edge"). The model's block transients
+(bench/model_int1.sp, model_int2.sp and model_chop.sp) print no count and were not recounted for
+this run; in the CI run of ddbbd8e their records held 132,697 accepted time points. The whole
+`bash .ci/run` took 16.5 minutes of wall time on 8 cores; its CPU time was not measured. The CI
+run of ddbbd8e took 18.9 minutes and 131.7 CPU minutes, against 46.3 minutes and 336 CPU minutes
+for the CI run of 6e80233 on this machine. On 2 cores that CPU would take about 66 minutes, within
+the 90 that CI allows there.
 
 Three changes gave the time back. The step guard in bench/sources.spi has a vertex every 20 ns from
 40 ns to 200 ns after each CLK rise, where it had one every 4 ns from 4 ns, and the long benches
